@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := lna_core bias_dac replica comparator buffer
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+TYPICAL := tt_027C_1v80
+
+.PHONY: all netlists logic run check test signoff pending clean
+
+all: netlists logic
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem needs a settings folder in HOME, and memory undo when runs overlap.
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# WHOLE CIRCUIT AT TYPICAL
+run: all
+	signoff sim signoff/knivel.toml whole --corner $(TYPICAL)
+
+# CHECKS
+check: all test signoff pending
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

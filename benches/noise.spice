@@ -1,0 +1,56 @@
+* Knivel noise figure at 2.44 GHz from .noise, after the trim search
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/knivel_analog.spice
+.include $ROOT/benches/fixture.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrepsense vdd vddrep 0
+vreference vdd vrefsource dc 0.5
+rreference vrefsource vref 1k
+
+* TRIM CODE SOURCES
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vhalf half 0 0
+
+* COMPARATOR CLOCK
+vclock clocksource 0 pulse(0 {vdd} 50n 1n 1n 48n 100n)
+rclock clocksource cmpclk 50
+
+* SOURCE AND DEVICE UNDER TEST
+vsource emf 0 dc 0 ac 1
+rsource emf port 50 noisy=0
+xinput port rfin board_input
+xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout mixer_input
+
+* POLY RESISTOR NOISE CHECK
+icheck 0 poly dc 1m ac 1
+xpoly poly 0 0 sky130_fd_pr__res_high_po_1p41 l=3.13
+iplain 0 plain dc 1m ac 1
+rplain plain 0 1k
+
+.include $ROOT/benches/search.spice
+
+.control
+echo "code = $code"
+noise v(rfout) vsource lin 1 2.44g 2.44g
+let nf = 10*log10(1 + inoise_spectrum^2/(4*boltz*290*50))
+echo "nf_db = $&nf"
+
+* The poly model must make thermal noise for the figure above to hold.
+op
+let level = v(poly)/1m
+set poly_ohm = "$&level"
+noise v(poly) icheck lin 1 1meg 1meg
+let level = onoise_spectrum^2/$poly_ohm
+set poly_density = "$&level"
+noise v(plain) iplain lin 1 1meg 1meg
+let resistor_noise_ratio = $poly_density/(onoise_spectrum^2/1000)
+echo "resistor_noise_ratio = $&resistor_noise_ratio"
+.endc
+.end

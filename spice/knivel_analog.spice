@@ -1,0 +1,34 @@
+* Knivel analog level: every block of the LNA and its trim loop, without the logic.
+* VDDREP feeds only the replica resistor, so that a bench can read the replica current.
+.subckt knivel_analog VDD VSS VDDREP RFIN RFOUT VREF B4 B3 B2 B1 B0 HALF CMPCLK CMP
+
+* CORE AND COILS
+xcore RFIN SRC OUT VBIAS VCAS VSS lna_core
+xsource SRC VSS coil inductance=0.8n quality=10 resonance=25g
+xload VDD OUT coil inductance=2n quality=10 resonance=15g
+xtune OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=1.9
+
+* BIAS AND TRIM LOOP
+xdac VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS bias_dac
+xreplica VDDREP VSS VBIAS VCAS REP replica
+xcomparator VDD VSS CMPCLK REP VREF CMP comparator
+
+* Equal MIMs on both comparator inputs turn its kickback into common mode.
+xrepcap REP VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrefcap VREF VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcasbypass VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* OUTPUT BUFFER
+xbuffer VDD VSS OUT RFOUT VBIAS buffer
+
+* SUPPLY DECOUPLING
+xdecouple0 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple5 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends knivel_analog
