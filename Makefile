@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
 
 .PHONY: all netlists logic run check test signoff pending clean
+.DELETE_ON_ERROR:
 
 all: netlists logic
 
@@ -21,6 +22,16 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# LOGIC
+logic: build/rtl/knivel_sar.spice
+
+build/rtl/knivel_sar.json: rtl/knivel_sar.sv synth/knivel_sar.tcl
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -c synth/knivel_sar.tcl
+
+build/rtl/knivel_sar.spice: build/rtl/knivel_sar.json synth/write_spice.tcl
+	tclsh synth/write_spice.tcl build/rtl/knivel_sar.json $@
 
 # WHOLE CIRCUIT AT TYPICAL
 run: all

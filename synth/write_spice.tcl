@@ -1,0 +1,158 @@
+package require json
+
+proc stop {message} {
+    puts stderr "write_spice: $message"
+    exit 1
+}
+
+if {[llength $argv] != 2} {
+    stop "usage: tclsh synth/write_spice.tcl NETLIST.json OUTPUT.spice"
+}
+lassign $argv netlist_path spice_path
+
+set kit_spice $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set supply {VPWR VDD VPB VDD VGND VSS VNB VSS}
+
+# KIT PIN ORDER
+set channel [open $kit_spice]
+set kit_text [string map {"\n+" " "} [read $channel]]
+close $channel
+
+foreach line [split $kit_text \n] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
+        set kit_pins($cell) [regexp -all -inline {\S+} $pins]
+    }
+}
+
+# YOSYS NETLIST
+set channel [open $netlist_path]
+set modules [dict get [json::json2dict [read $channel]] modules]
+close $channel
+
+set tops {}
+dict for {name module} $modules {
+    if {[dict exists $module attributes top]} {
+        lappend tops $name
+    }
+}
+if {[llength $tops] != 1} {
+    stop "expected one top module in $netlist_path, found [llength $tops]"
+}
+set top [lindex $tops 0]
+set module [dict get $modules $top]
+
+proc spice_name {name} {
+    regsub -all {[^A-Za-z0-9_]} $name _ name
+    return $name
+}
+
+# NET NAMES
+set header {}
+dict for {port info} [dict get $module ports] {
+    if {[dict get $info direction] ni {input output}} {
+        stop "port $port is [dict get $info direction]"
+    }
+    if {[dict exists $info upto] && [dict get $info upto]} {
+        stop "port $port is declared with an ascending range"
+    }
+
+    set bits [dict get $info bits]
+    set offset [expr {[dict exists $info offset] ? [dict get $info offset] : 0}]
+    for {set i [expr {[llength $bits] - 1}]} {$i >= 0} {incr i -1} {
+        set bit [lindex $bits $i]
+        set name [expr {[llength $bits] > 1 ? "$port[expr {$offset + $i}]" : $port}]
+        if {![string is integer -strict $bit]} {
+            stop "port bit $name is tied to constant $bit"
+        }
+        if {[info exists net($bit)]} {
+            stop "ports $net($bit) and $name share one net"
+        }
+        set net($bit) $name
+        set used($name) 1
+        lappend header $name
+    }
+}
+
+# Prefer public single-bit wire names for inner nets and sort the rest, so that a net gets the same name on every run.
+set candidates {}
+dict for {wire info} [dict get $module netnames] {
+    set bits [dict get $info bits]
+    set offset [expr {[dict exists $info offset] ? [dict get $info offset] : 0}]
+    for {set i 0} {$i < [llength $bits]} {incr i} {
+        set name [spice_name [expr {[llength $bits] > 1 ? "${wire}_[expr {$offset + $i}]" : $wire}]]
+        lappend candidates [list [dict get $info hide_name] [expr {[llength $bits] > 1}] $name [lindex $bits $i]]
+    }
+}
+
+foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 [lsort -index 2 $candidates]]] {
+    lassign $candidate hidden in_bus name bit
+    if {![string is integer -strict $bit] || [info exists net($bit)]} {
+        continue
+    }
+    if {[info exists used($name)]} {
+        set name ${name}_$bit
+    }
+    set net($bit) $name
+    set used($name) 1
+}
+
+# INSTANCES
+set lines {}
+set open_count 0
+dict for {cell info} [dict get $module cells] {
+    set type [dict get $info type]
+    if {![info exists kit_pins($type)]} {
+        stop "cell $cell has type $type, which is not a cell of the kit"
+    }
+    if {![dict exists $modules $type]} {
+        stop "no port directions for $type in $netlist_path"
+    }
+    set ports [dict get $modules $type ports]
+    set connections [dict get $info connections]
+
+    dict for {pin bits} $connections {
+        if {$pin ni $kit_pins($type)} {
+            stop "cell $cell connects pin $pin, which $type does not have"
+        }
+    }
+
+    set nodes {}
+    foreach pin $kit_pins($type) {
+        if {[dict exists $supply $pin]} {
+            lappend nodes [dict get $supply $pin]
+        } elseif {[dict exists $connections $pin]} {
+            set bits [dict get $connections $pin]
+            if {[llength $bits] != 1} {
+                stop "cell $cell pin $pin has [llength $bits] bits"
+            }
+            set bit [lindex $bits 0]
+            if {![info exists net($bit)]} {
+                stop "cell $cell pin $pin is tied to $bit instead of a tie cell"
+            }
+            lappend nodes $net($bit)
+        } elseif {[dict exists $ports $pin] && [dict get $ports $pin direction] eq "output"} {
+            while {[info exists used(open_[incr open_count])]} {}
+            set used(open_$open_count) 1
+            lappend nodes open_$open_count
+        } else {
+            stop "cell $cell leaves input $pin of $type unconnected"
+        }
+    }
+
+    set instance X[spice_name $cell]
+    if {[info exists instances($instance)]} {
+        stop "two cells map to instance name $instance"
+    }
+    set instances($instance) 1
+    lappend lines "$instance [join $nodes] $type"
+}
+
+# WRITE
+set temporary $spice_path.tmp
+set channel [open $temporary w]
+puts $channel "* Generated by synth/write_spice.tcl from [file tail $netlist_path]"
+puts $channel ".subckt $top VDD VSS [join $header]"
+puts $channel [join $lines \n]
+puts $channel ".ends $top"
+close $channel
+file rename -force $temporary $spice_path

@@ -1,0 +1,96 @@
+`timescale 1ns / 1ps
+
+module knivel_sar_reset_tb;
+
+    localparam real CLOCK_PERIOD = 100.0;
+    localparam real TARGET_UNITS = 40.3;
+    localparam int  RUN_CLOCKS   = 60;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       cmp;
+    logic       cmp_clk;
+    logic [4:0] code;
+    logic       half;
+    logic       done;
+
+    int failures        = 0;
+    int unknown_outputs = 0;
+    bit checking        = 1'b0;
+
+    knivel_sar dut (.*);
+
+    knivel_trim_model model (
+        .cmp_clk (cmp_clk),
+        .code    (code),
+        .half    (half),
+        .cmp     (cmp)
+    );
+
+    always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+    function automatic void fail(input string message);
+        failures++;
+        $display("FAIL at %0.1f ns: %s", $realtime, message);
+    endfunction
+
+    // SAMPLING
+    // Sample every 5 ns between edges so that no sample races a clock edge.
+    initial begin
+        #2.5;
+        forever begin
+            if (checking) begin
+                if ((^{cmp_clk, code, half, done}) === 1'bx) begin
+                    unknown_outputs++;
+                    $display("UNKNOWN at %0.1f ns: cmp_clk %b code %b half %b done %b", $realtime, cmp_clk, code, half, done);
+                end
+
+                if (rst_n === 1'b0 && {code, half, done, cmp_clk} !== {5'b10000, 3'b000})
+                    fail($sformatf("code %b half %b done %b cmp_clk %b during reset", code, half, done, cmp_clk));
+            end
+            #5;
+        end
+    end
+
+    task automatic run_to_done(input string label);
+        int clocks = 0;
+
+        while (done !== 1'b1 && clocks < RUN_CLOCKS) begin
+            @(posedge clk);
+            #1 clocks++;
+        end
+
+        if (done !== 1'b1) fail($sformatf("%s: done did not rise", label));
+        else if (code !== 5'd22) fail($sformatf("%s: code %b, expected 22", label, code));
+
+        repeat (10) @(posedge clk);
+    endtask
+
+    // TEST
+    initial begin
+        model.target_units = TARGET_UNITS;
+
+        // Hold rst_n unknown over the first two clock edges, as at power-up, before asserting it.
+        rst_n = 1'bx;
+        #230 rst_n = 1'b0;
+        checking = 1'b1;
+
+        repeat (5) @(posedge clk);
+        #30 rst_n = 1'b1;
+        run_to_done("run from unknown state");
+
+        #70 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #30 rst_n = 1'b1;
+        repeat (30) @(posedge clk);
+        #70 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #30 rst_n = 1'b1;
+        run_to_done("run after reset in the search");
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
