@@ -6,18 +6,18 @@
 .include $ROOT/benches/fixture.spice
 
 * SUPPLY RAMP AND REFERENCE
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vreference vdd vrefsource dc 0.5
 rreference vrefsource vref 1k
 
 * CLOCK AND EARLY RESET RELEASE
-vclock clocksource 0 pulse(0 {vdd} 1.05u 1n 1n 49n 100n)
+vclock clocksource 0 pulse(0 {vdd} 0.55u 1n 1n 49n 100n)
 rclock clocksource clk 50
-vreset resetsource 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vreset resetsource 0 pwl(0 0 0.62u 0 0.621u {vdd})
 rreset resetsource rst_n 50
 
-* TONE AT -36 DBM AVAILABLE, FROM 7.3 US
-vsource src_emf 0 dc 0 sin(0 10m 2.44g 7.3u)
+* TONE AT -36 DBM AVAILABLE, FROM 6 US
+vsource src_emf 0 dc 0 sin(0 10m 2.44g 6u)
 rsource src_emf port 50
 xinput port rfin board_input
 xdut vdd 0 rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
@@ -33,24 +33,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* A fixed maximum step keeps the calibration coarse, while the tone sets its own steps.
-tran 10p 7.32u 0 2n
+* The maximum step stays under the 1 ns clock edge, or the kit cells miss counts.
+tran 10p 6.02u 0 1n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let threshold = supply/2
 meas tran done_time when v(done)=$&threshold rise=1
 wrdata edges.txt v(clk) v(rst_n) v(done)
 
 * SETTLED STATE
-* DONE must come by 5.2 us, so that the current window starts 1 us after it.
-if done_time < 5.2u
-  meas tran idd_average avg i(vdd) from=6.2u to=7.2u
-  meas tran core_average avg v(xdut.xanalog.xsource.mid) from=6.2u to=7.2u
-  meas tran replica_average avg @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i] from=6.2u to=7.2u
-  meas tran drop_average avg v(vdd)-v(xdut.xanalog.rep) from=6.2u to=7.2u
-  meas tran reference_average avg v(vdd)-v(vref) from=6.2u to=7.2u
+* DONE must come by 4 us, so that the settled window closes before the tone.
+if done_time < 4u
+  let window_start = done_time + 1u
+  let window_stop = done_time + 2u
+  meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
+  meas tran core_average avg v(xdut.xanalog.xsource.mid) from=$&window_start to=$&window_stop
+  meas tran replica_average avg @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i] from=$&window_start to=$&window_stop
+  let drop = v(vdd) - v(xdut.xanalog.rep)
+  let reference = v(vdd) - v(vref)
+  meas tran drop_average avg drop from=$&window_start to=$&window_stop
+  meas tran reference_average avg reference from=$&window_start to=$&window_stop
   let idd_ma = -1000*idd_average
   let core = core_average/(2*pi*2.44e9*0.8e-9/10)
-  let rrep = drop_average/replica_average
+  let rrep = drop_average/abs(replica_average)
   let current_error_pct = 100*(core/(8*reference_average/rrep) - 1)
   let bits = v(trim4)/supply*16 + v(trim3)/supply*8 + v(trim2)/supply*4 + v(trim1)/supply*2 + v(trim0)/supply
   let code = floor(bits[length(bits) - 1] + 0.5)
@@ -63,8 +67,8 @@ end
 
 * TONE WINDOW
 linearize v(src_emf) v(rfout)
-let cut-tstart = 7.31u
-let cut-tstop = 7.32u
+let cut-tstart = 6.01u
+let cut-tstop = 6.02u
 cutout v(src_emf) v(rfout)
 wrdata tone.txt v(src_emf) v(rfout)
 .endc
