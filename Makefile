@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
 
-.PHONY: all netlists logic run check test signoff pending clean
+.PHONY: all netlists generated logic run check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists logic
@@ -22,6 +22,18 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# GENERATED SCHEMATICS
+GENERATED := comparator buffer
+
+generated: $(GENERATED:%=build/generate/%.sch)
+	@status=0; for cell in $(GENERATED); do \
+	  diff -u xschem/$$cell.sch build/generate/$$cell.sch || status=1; \
+	done; exit $$status
+
+build/generate/%.sch: xschem/generate/%.py xschem/generate/schematic.py
+	@mkdir -p build/generate
+	python3 -B $< $@
 
 # LOGIC
 logic: build/rtl/knivel_sar.spice
@@ -38,7 +50,7 @@ run: all
 	signoff sim signoff/knivel.toml whole --corner $(TYPICAL)
 
 # CHECKS
-check: all test signoff pending
+check: all generated test signoff pending
 
 test:
 	tclsh tests/all.tcl
