@@ -6,18 +6,18 @@
 .include $ROOT/benches/fixture.spice
 
 * SUPPLY RAMP AND REFERENCE
-vdd vdd 0 pwl(0 0 0.5u {vdd})
+vdd vdd 0 pwl(0 0 0.2u {vdd})
 vreference vdd vrefsource dc 0.5
 rreference vrefsource vref 1k
 
 * CLOCK AND EARLY RESET RELEASE
-vclock clocksource 0 pulse(0 {vdd} 0.55u 1n 1n 49n 100n)
+vclock clocksource 0 pulse(0 {vdd} 0.25u 1n 1n 49n 100n)
 rclock clocksource clk 50
-vreset resetsource 0 pwl(0 0 0.62u 0 0.621u {vdd})
+vreset resetsource 0 pwl(0 0 0.32u 0 0.321u {vdd})
 rreset resetsource rst_n 50
 
-* TONE AT -36 DBM AVAILABLE, FROM 6 US
-vsource src_emf 0 dc 0 sin(0 10m 2.44g 6u)
+* TONE AT -36 DBM AVAILABLE, FROM 5.1 US
+vsource src_emf 0 dc 0 sin(0 10m 2.44g 5.1u)
 rsource src_emf port 50
 xinput port rfin board_input
 xdut vdd 0 rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
@@ -33,18 +33,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The maximum step stays under the 1 ns clock edge, or the kit cells miss counts.
-tran 10p 6.02u 0 1n
+* The maximum step stays under the 1 ns clock edge, and trtol is tightened from 7 to 1,
+* because looser steps let the kit flops lose a bit of the search at ff.
+option trtol=1
+tran 10p 5.12u 0 1n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let threshold = supply/2
 meas tran done_time when v(done)=$&threshold rise=1
 wrdata edges.txt v(clk) v(rst_n) v(done)
 
 * SETTLED STATE
-* DONE must come by 4 us, so that the settled window closes before the tone.
-if done_time < 4u
-  let window_start = done_time + 1u
-  let window_stop = done_time + 2u
+* DONE must come by 3.6 us, so that the settled window closes before the tone.
+if done_time < 3.6u
+  let window_start = done_time + 0.5u
+  let window_stop = done_time + 1.5u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
   meas tran core_average avg v(xdut.xanalog.xsource.mid) from=$&window_start to=$&window_stop
   meas tran replica_average avg @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i] from=$&window_start to=$&window_stop
@@ -67,8 +69,8 @@ end
 
 * TONE WINDOW
 linearize v(src_emf) v(rfout)
-let cut-tstart = 6.01u
-let cut-tstop = 6.02u
+let cut-tstart = 5.11u
+let cut-tstop = 5.12u
 cutout v(src_emf) v(rfout)
 wrdata tone.txt v(src_emf) v(rfout)
 .endc

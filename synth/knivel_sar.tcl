@@ -20,10 +20,14 @@ dfflibmap {*}$dont_use -liberty $liberty
 abc {*}$dont_use -liberty $liberty
 opt_clean -purge
 
+# CLOCK DRIVER
+# Feed every flop from one clkbuf_8, since the bare clock pin has a 1 ns edge and the trial shift chain then races.
+iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_8 X:A w:clk
+
 # OUTPUT DRIVERS
 # Drive the comparator clock and each output with its own buffer, which also keeps half and done apart after their flops merge.
 iopadmap -bits -outpad sky130_fd_sc_hd__clkbuf_2 A:X w:cmp_clk
-iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X -ignore sky130_fd_sc_hd__clkbuf_2 X
+iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X -ignore sky130_fd_sc_hd__clkbuf_2 X -ignore sky130_fd_sc_hd__clkbuf_8 A
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
@@ -31,6 +35,7 @@ opt_clean -purge
 check -assert
 select -assert-none t:\$*
 select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_2
+select -assert-count 1 t:sky130_fd_sc_hd__clkbuf_8
 select -assert-count 7 t:sky130_fd_sc_hd__buf_2
 stat -liberty $liberty
 
