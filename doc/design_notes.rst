@@ -33,6 +33,9 @@ pi in netlist expressions
 Shared trim search
    A control script read with ``source`` replaced the circuit with an empty one. The search is now a ``.control`` block in ``benches/search.spice``, included by each deck ahead of its own block. Vectors made with ``let`` die with their plot at every new analysis, so the search keeps its state in shell variables.
 
+Poly resistor noise
+   The noise figure counts Rbias, the load resistor and the mixer model only if res_high_po makes thermal noise in ngspice. The noise deck drives a 1 kΩ res_high_po segment and an ideal 1 kΩ resistor with 1 mA each and compares their noise densities per ohm at 1 MHz. The ratio was 1.000 at all five corners (``signoff sim signoff/knivel.toml noise``), and row poly_resistor_noise keeps it within 10%.
+
 Noise plot
    ``setplot previous`` after ``noise`` moved to the constants plot and lost the spectrum. After a one-point ``noise`` the spectrum plot is already the current one, so the deck reads it directly.
 
@@ -53,3 +56,38 @@ Buffer
 
 Gain short at ss, 85 C
    A 64 µm follower gave 0.742 at 2.44 GHz at ss, 85 C, because body effect and output conductance cap the gain. 96 µm (16 fingers of 6 µm at L = 0.15 µm) gives 0.756 to 0.812 over the five corners, at about 65 fF of input capacitance (cell bench outside the project).
+
+Run times
+---------
+
+Each figure is wall time on this machine, one ngspice thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Budget
+     - Measured
+     - Source
+   * - ac, one corner
+     - 20 s
+     - 3.6 s
+     - ``signoff sim signoff/knivel.toml ac --corner tt_027C_1v80 --samples 0``
+   * - sp, one corner
+     - 20 s
+     - 4.6 s
+     - the same for sp
+   * - noise, one corner
+     - 20 s
+     - 4.6 s
+     - the same for noise
+   * - trim, one sample
+     - 15 s
+     - 3.8 s of CPU on average, 150 samples in 9.6 CPU minutes and 78 s on 8 cores
+     - ``signoff sim signoff/knivel.toml trim``
+   * - whole, one corner
+     - 3 min
+     - 2 min 45 s alone at tt
+     - ``signoff sim signoff/knivel.toml whole --corner tt_027C_1v80 --samples 0``
+
+The whole bench first took 3 min 6 s at tt, over its budget, once trtol was tightened. We shortened the supply ramp to 0.2 µs and read the settled window from 0.5 to 1.5 µs after DONE, which brought it to 2 min 45 s.
