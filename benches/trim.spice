@@ -3,24 +3,6 @@
 .include $ROOT/spice/knivel_analog.spice
 .include $ROOT/benches/fixture.spice
 
-* SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-vrepsense vdd vddrep 0
-vreference vdd vrefsource dc 0.5
-rreference vrefsource vref 1k
-
-* TRIM CODE SOURCES
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-vhalf half 0 0
-
-* COMPARATOR CLOCK
-vclock clocksource 0 pulse(0 {vdd} 50n 1n 1n 48n 100n)
-rclock clocksource cmpclk 50
-
 * DEVICE UNDER TEST
 xinput 0 rfin board_input
 xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
@@ -39,7 +21,8 @@ let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
 let core = v(xdut.xsource.mid)/(2*pi*2.44e9*0.8e-9/10)
 let target = 8*vref_drop/rrep
 let current_error_pct = 100*(core/target - 1)
-echo "core_ma = $&core"
+let core_ma = 1000*core
+echo "core_ma = $&core_ma"
 if $rrep_change_pct < 0.01
   echo "current_error_pct = $&current_error_pct"
 else
