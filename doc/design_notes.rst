@@ -10,7 +10,7 @@ M1 in triode at the first size
    M1 and M2 at 96/0.3 µm needed 0.98 V of Vgs at 4 mA (gm/Id 5.5), so M1's drain sat at 0.34 V, below its saturation voltage, and the cascode stack did not fit under 1.62 V. We widened both to 144/0.25 µm (48 fingers of 3 µm, 36 µm² of gate). Vgs fell to about 0.9 V and gm/Id rose to 7.8, and Cgs of about 200 fF with the pad still holds the input Q near 3.
 
 Trim range short at ss, −20 C, 1.62 V
-   With the unit current at 1/9 of the reference, the replica drop reached only 0.456 V at code 31 at ss, −20 C and 1.62 V. We raised the unit to 1/7 of the reference (14 fingers in the pfet diode against 2 a unit). In the DC code sweep the first code above 0.5 V then runs from 7 (ff, 85 C, 1.98 V) to 28 (ss, −20 C, 1.62 V).
+   With the unit current at 1/9 of the reference, the replica drop reached only 0.456 V at code 31 at ss, −20 C and 1.62 V. We raised the unit to 1/7 of the reference (14 fingers in the pfet diode against 2 a unit). In a DC code sweep outside the project's benches the first code above 0.5 V then ran from 7 (ff, 85 C, 1.98 V) to 28 (ss, −20 C, 1.62 V). The search benches now choose 7 to 25 at the five corners, and 19 to 28 over the mismatch run at 1.62 V.
 
 Reference resistor against Rrep
    A reference resistor of another width than Rrep would spread differently in process, because the head resistance and the width bias of res_high_po do not scale together. We built Rref from 24 copies of the 1.41 µm Rrep segment, so that the two track exactly in the model's corners.

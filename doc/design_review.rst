@@ -73,7 +73,7 @@ First review
    * - R10
      - With VCAS at VDD, M2r stays in saturation at ff, 85 C, 1.62 V by only 40 mV.
      - medium
-     - VCAS comes from a stacked nfet diode pair fed with 8 units. It sits 1.52 to 1.68 V over the corners and saturates near VDD at 1.62 V.
+     - VCAS comes from a stacked nfet diode pair fed with 8 units, and its feed saturates near VDD at 1.62 V, which leaves M2r more room.
      - Row trim_error at ff, 85 C with the supply at 1.62 V, which is this crossing.
      - Met, −2.93% to +4.53% over 30 samples.
 
@@ -95,7 +95,7 @@ Second review
      - high
      - The board DC block is 10 pF (0.5 µs), and the logic waits 25 clocks before the first decision, 32 in all.
      - The whole bench releases RST_N 0.12 µs after VDD settles. Row whole_current_error holds the settled core current within ±8% of 8·Vref/Rrep at every corner.
-     - Met, −0.33% to +0.60%.
+     - Met, −1.70% to +1.30%.
    * - S2
      - Gain, S11 and NF can pass on schematics, while the specification asks for extracted transistors. 25 fF of layout at the gate would take S11 from −8 dB to about −5 dB.
      - high

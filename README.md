@@ -35,7 +35,23 @@ Calibration takes 32 clocks from the release of RST_N: 2 for the reset synchroni
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic of every block, in `signoff run signoff/knivel.toml`, which ends SIGNOFF OPEN. No block is drawn yet, so no figure comes from an extracted layout, although the specification asks for one on gain, S11 and NF. The columns are the five corners: tt at 1.8 V and 27 C, ss at 1.62 V and −20 C or 85 C, ff at 1.98 V and −20 C or 85 C.
+
+| Row | Limit | tt | ss −20 C | ss 85 C | ff −20 C | ff 85 C |
+|---|---|---|---|---|---|---|
+| Gain, ac bench (dB) | ≥ 10 | 18.9 | 19.4 | 18.2 | 18.5 | 17.3 |
+| S11 worst in 2.40 to 2.48 GHz (dB) | ≤ −7 | −23.6 | −21.9 | −22.2 | −20.2 | −22.3 |
+| NF at 2.44 GHz (dB) | ≤ 4.5 | 2.05 | 1.71 | 2.67 | 1.63 | 2.65 |
+| Stability mu, least in 0.1 to 20 GHz | ≥ 1 | 1.39 | 1.33 | 1.29 | 1.60 | 1.48 |
+| Trim error over 30 mismatch samples at 1.62 V (%) | ±8 | −2.47 to 4.53 | −2.10 to 6.90 | −1.31 to 4.83 | −3.35 to 5.37 | −2.93 to 4.53 |
+| Calibration clocks, whole circuit | ≤ 40 | 32 | 32 | 32 | 32 | 32 |
+| Gain of a 2.44 GHz tone, whole circuit (dB) | ≥ 10 | 19.0 | 19.0 | 17.8 | 18.8 | 17.6 |
+| Supply current, whole circuit (mA) | ≤ 12 at tt | 5.90 | 5.22 | 5.06 | 7.05 | 6.81 |
+| Trim code chosen, whole circuit | | 12 | 25 | 21 | 8 | 7 |
+| Settled core current against 8·Vref/Rrep, whole circuit (%) | ±8 | −0.24 | −1.70 | −0.85 | 0.59 | 1.30 |
+| Trim error at tt without mismatch (%) | ±1.5 | −0.31 | | | | |
+
+The logic bench and the reset test report 0 failures and 0 unknown outputs. The model row and the three rows of the logic's OpenROAD flow have no bench yet and are open in `signoff/pending`, as is the stretch row for IIP3. The stretch row for S11 at typical (≤ −10 dB) is met at −23.6 dB.
 
 ## Tools
 
