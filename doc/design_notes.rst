@@ -24,6 +24,9 @@ Logic at transistor level
 Trial bits shifted twice in one clock
    In the whole-circuit bench at tt the search lost a step (code 10000 went to 01100 in one clock), DONE came after 30 clocks and the code was 11 against 12 from the trim search. At ff, −20 C and 1.98 V DONE came after 41 clocks. The synthesised netlist fed all 20 flops straight from the CLK pin, whose edge is 1 ns through 50 Ω, so the trial shift chain raced. We now drive every flop from one clkbuf_8 inserted at synthesis, which is what a clock tree gives the drawn block. At tt and both ss corners the bench then gives 32 clocks, and at tt code 12, the same as the trim search.
 
+Search bit lost at ff in the simulator
+   With the clock buffered, DONE never rose at either ff corner. At ff, 85 C the trial bit vanished between bits 2 and 1, although the path between those flops is two gates. The same deck with reltol tightened to 1e-4, or with trtol tightened from 7 to 1, chose code 7 in 32 clocks, as the search decks do, so the loss came from the simulator's truncation-error control stepping over the flops' fast internal edges. The whole bench now sets trtol to 1 and keeps a 1 ns maximum step, and every corner gives 32 clocks and the search decks' code.
+
 Benches
 -------
 
