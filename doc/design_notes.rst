@@ -92,5 +92,9 @@ Each figure is wall time on this machine, one ngspice thread a run.
      - 3 min
      - 2 min 45 s alone at tt
      - ``signoff sim signoff/knivel.toml whole --corner tt_027C_1v80 --samples 0``
+   * - whole of CI on 8 cores
+     - 30 min
+     - 5 min 18 s, 27 CPU minutes
+     - ``bash .ci/run`` in a clean clone with an empty HOME
 
 The whole bench first took 3 min 6 s at tt, over its budget, once trtol was tightened. We shortened the supply ramp to 0.2 µs and read the settled window from 0.5 to 1.5 µs after DONE, which brought it to 2 min 45 s.
