@@ -25,7 +25,7 @@ xmixer rfout mixer_input
 
 .save v(vdd) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)
 .save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.half)
-.save v(xdut.xanalog.rep) v(xdut.xanalog.xsource.mid)
+.save v(xdut.xanalog.rep) i(l.xdut.xanalog.xsource.l1)
 .save @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i]
 
 .control
@@ -48,16 +48,15 @@ if done_time < 3.6u
   let window_start = done_time + 0.5u
   let window_stop = done_time + 1.5u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
-  meas tran core_average avg v(xdut.xanalog.xsource.mid) from=$&window_start to=$&window_stop
+  meas tran core_average avg i(l.xdut.xanalog.xsource.l1) from=$&window_start to=$&window_stop
   meas tran replica_average avg @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i] from=$&window_start to=$&window_stop
   let drop = v(vdd) - v(xdut.xanalog.rep)
   let reference = v(vdd) - v(vref)
   meas tran drop_average avg drop from=$&window_start to=$&window_stop
   meas tran reference_average avg reference from=$&window_start to=$&window_stop
   let idd_ma = -1000*idd_average
-  let core = core_average/(2*pi*2.44e9*0.8e-9/10)
   let rrep = drop_average/abs(replica_average)
-  let current_error_pct = 100*(core/(8*reference_average/rrep) - 1)
+  let current_error_pct = 100*(core_average/(8*reference_average/rrep) - 1)
   let bits = v(trim4)/supply*16 + v(trim3)/supply*8 + v(trim2)/supply*4 + v(trim1)/supply*2 + v(trim0)/supply
   let code = floor(bits[length(bits) - 1] + 0.5)
   echo "idd_ma = $&idd_ma"
