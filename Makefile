@@ -3,7 +3,7 @@ export PDK_ROOT
 export TMPDIR := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lna_core bias_dac replica comparator buffer
+CELLS := lna_core bias_dac replica knivel_core comparator buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
@@ -19,9 +19,13 @@ netlists: $(NETLISTS)
 # xschem needs a settings folder in HOME, and memory undo when runs overlap.
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/spice -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# The parent sheet netlists its children, so it is rebuilt when one of them changes.
+build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch \
+  xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym
 
 # GENERATED SCHEMATICS
 GENERATED := comparator buffer

@@ -7,6 +7,7 @@
 
 * SUPPLY RAMP AND REFERENCE
 vdd vdd 0 pwl(0 0 0.2u {vdd})
+vrepsense vdd vddrep 0
 vreference vdd vrefsource dc 0.5
 rreference vrefsource vref 1k
 
@@ -20,13 +21,12 @@ rreset resetsource rst_n 50
 vsource src_emf 0 dc 0 sin(0 10m 2.44g 5.1u)
 rsource src_emf port 50
 xinput port rfin board_input
-xdut vdd 0 rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
+xdut vdd 0 vddrep rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
 xmixer rfout mixer_input
 
 .save v(vdd) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)
 .save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.half)
-.save v(xdut.xanalog.rep) i(l.xdut.xanalog.xsource.l1)
-.save @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i]
+.save v(xdut.xanalog.rep) i(l.xdut.xanalog.xsource.l1) i(vrepsense)
 
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ if done_time < 3.6u
   let window_stop = done_time + 1.5u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
   meas tran core_average avg i(l.xdut.xanalog.xsource.l1) from=$&window_start to=$&window_stop
-  meas tran replica_average avg @r.xdut.xanalog.xreplica.xrrep.x0.rbody[i] from=$&window_start to=$&window_stop
+  meas tran replica_average avg i(vrepsense) from=$&window_start to=$&window_stop
   let drop = v(vdd) - v(xdut.xanalog.rep)
   let reference = v(vdd) - v(vref)
   meas tran drop_average avg drop from=$&window_start to=$&window_stop

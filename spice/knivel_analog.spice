@@ -1,17 +1,15 @@
 * Knivel analog level: every block of the LNA and its trim loop, without the logic.
-* VDDREP feeds only the replica resistor, so that a bench can read the replica current.
+* VDDREP feeds only the replica, so that a bench can read the replica current outside the drawn core.
 .subckt knivel_analog VDD VSS VDDREP RFIN RFOUT VREF B4 B3 B2 B1 B0 HALF CMPCLK CMP
 
-* CORE AND COILS
-xcore RFIN SRC OUT VBIAS VCAS VSS lna_core
+* DRAWN CORE AND COILS
+xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP knivel_core
 xsource SRC VSS coil inductance=0.8n quality=10 resonance=25g
 xload VDD OUT coil inductance=2n quality=10 resonance=15g
 xtune OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=1.9
 
-* BIAS AND TRIM LOOP
-xdac VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS bias_dac
-xreplica VDDREP VSS VBIAS VCAS REP replica
+* TRIM LOOP
 xcomparator VDD VSS CMPCLK REP VREF CMP comparator
 
 * Equal MIMs on both comparator inputs turn its kickback into common mode.
