@@ -23,6 +23,13 @@ let target = 8*vref_drop/rrep
 let current_error_pct = 100*(core/target - 1)
 let core_ma = 1000*core
 echo "core_ma = $&core_ma"
+
+* ERROR TERMS
+let replica = i(vrepsense)
+let ratio_error_pct = 100*(core/(8*replica) - 1)
+let replica_error_pct = 100*(replica*rrep/vref_drop - 1)
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "replica_error_pct = $&replica_error_pct"
 if $rrep_change_pct < 0.01
   echo "current_error_pct = $&current_error_pct"
 else

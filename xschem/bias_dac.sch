@@ -4,140 +4,372 @@ K {}
 V {}
 S {}
 E {}
-T {PORTS} 40 -900 0 0 0.4 0.4 {}
-T {UNIT REFERENCE} 300 -900 0 0 0.4 0.4 {}
-T {24 kOhm from 24 copies of the 1 kOhm Rrep segment, so the unit
-current (VDD - Vgs)/Rref tracks Vref/Rrep in process and temperature} 440 -815 0 0 0.2 0.2 {}
-T {nfet diode: VDD - Vgs spreads about 1.8:1 over corners} 440 -675 0 0 0.2 0.2 {}
-T {1:1 copy of MREF} 440 -555 0 0 0.2 0.2 {}
-T {14 fingers against 2 for a unit: the unit is 1/7 of the reference,
-which puts ss at -20 C and 1.62 V near code 26 and ff at 85 C and 1.98 V near code 7} 440 -435 0 0 0.2 0.2 {}
-T {CURRENT ARRAY} 1100 -900 0 0 0.4 0.4 {}
-T {18 base units, always on} 1240 -815 0 0 0.2 0.2 {}
-T {one unit, two 1 um fingers} 1240 -695 0 0 0.2 0.2 {}
-T {2 units} 1240 -595 0 0 0.2 0.2 {}
-T {4 units} 1240 -495 0 0 0.2 0.2 {}
-T {8 units} 1240 -395 0 0 0.2 0.2 {}
-T {16 units} 1240 -295 0 0 0.2 0.2 {}
-T {half unit, one finger} 1240 -195 0 0 0.2 0.2 {}
-T {LEG SWITCHES} 1700 -900 0 0 0.4 0.4 {}
-T {minimum length: a few mV across it at 8 units} 1840 -795 0 0 0.2 0.2 {}
-T {gate inverters, minimum size} 1840 -535 0 0 0.2 0.2 {}
-T {MIRROR DIODE} 1700 -400 0 0 0.4 0.4 {}
-T {2 of the 48 fingers of M1: the core runs at 24 times the DAC current} 1840 -315 0 0 0.2 0.2 {}
-T {CASCODE BIAS} 2300 -900 0 0 0.4 0.4 {}
-T {8 units, saturates near VDD at 1.62 V, which leaves M2r more room} 2440 -815 0 0 0.2 0.2 {}
-T {copy of M2 at lower density} 2440 -695 0 0 0.2 0.2 {}
-T {copy of M1 at lower density: M1 drain sits 0.25 to 0.4 V under VBIAS} 2440 -575 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 2300 -400 0 0 0.4 0.4 {}
-T {to core, replica and buffer} 2420 -335 0 0 0.2 0.2 {}
-T {across the unit array} 2420 -215 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 60 -840 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} 60 -810 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/ipin.sym} 60 -780 0 0 {name=p3 lab=B0 sim_pinnumber=3}
-C {devices/ipin.sym} 60 -750 0 0 {name=p4 lab=B1 sim_pinnumber=4}
-C {devices/ipin.sym} 60 -720 0 0 {name=p5 lab=B2 sim_pinnumber=5}
-C {devices/ipin.sym} 60 -690 0 0 {name=p6 lab=B3 sim_pinnumber=6}
-C {devices/ipin.sym} 60 -660 0 0 {name=p7 lab=B4 sim_pinnumber=7}
-C {devices/ipin.sym} 60 -630 0 0 {name=p8 lab=HALF sim_pinnumber=8}
-C {devices/iopin.sym} 60 -600 0 0 {name=p9 lab=VBIAS sim_pinnumber=9}
-C {devices/iopin.sym} 60 -570 0 0 {name=p10 lab=VCAS sim_pinnumber=10}
-C {sky130_fd_pr/res_high_po_1p41.sym} 380 -800 0 0 {name=RREF[23:0]
+T {UNIT REFERENCE} 100 -1060 0 0 0.4 0.4 {}
+T {24 kOhm from 24 copies of the 1 kOhm Rrep
+segment, so the unit current (VDD - Vgs)/Rref
+tracks Vref/Rrep in process and temperature} -220 -835 0 0 0.2 0.2 {}
+T {nfet diode, VDD - Vgs spreads
+about 1.8:1 over corners} -120 -480 0 0 0.2 0.2 {}
+T {1:1 copy of MREF} 420 -520 0 0 0.2 0.2 {}
+T {14 fingers against 2 for a unit, so the unit
+is 1/7 of the reference. That puts ss at
+-20 C and 1.62 V near code 26, and ff at
+85 C and 1.98 V near code 7} 420 -765 0 0 0.2 0.2 {}
+T {CURRENT ARRAY AND LEG SWITCHES} 700 -1060 0 0 0.4 0.4 {}
+T {18 base units, always on} 825 -880 0 0 0.2 0.2 {}
+T {one unit, two 1 um fingers} 1305 -880 0 0 0.2 0.2 {}
+T {2 units} 1765 -880 0 0 0.2 0.2 {}
+T {4 units} 2225 -880 0 0 0.2 0.2 {}
+T {8 units} 2685 -880 0 0 0.2 0.2 {}
+T {16 units} 3145 -880 0 0 0.2 0.2 {}
+T {half unit, one finger} 3605 -880 0 0 0.2 0.2 {}
+T {gate inverters,
+minimum size} 735 -700 0 0 0.2 0.2 {}
+T {switches at minimum length,
+a few mV across them at 8 units} 3605 -665 0 0 0.2 0.2 {}
+T {MIRROR DIODE} 3800 -320 0 0 0.4 0.4 {}
+T {2 of the 48 fingers of M1, so the core
+runs at 24 times the DAC current} 4025 -445 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 4220 -1060 0 0 0.4 0.4 {}
+T {8 units, saturates near VDD at 1.62 V,
+which leaves M2r more room} 4445 -880 0 0 0.2 0.2 {}
+T {copy of M2 at lower density} 4445 -640 0 0 0.2 0.2 {}
+T {copy of M1 at lower density, M1 drain
+sits 0.25 to 0.4 V under VBIAS} 4445 -520 0 0 0.2 0.2 {}
+T {WIRE ESTIMATES} 4860 -1060 0 0 0.4 0.4 {}
+T {to core, replica
+and buffer} 4960 -900 0 0 0.2 0.2 {}
+T {across the
+unit array} 4960 -740 0 0 0.2 0.2 {}
+N 200 -830 200 -810 {}
+N 200 -750 200 -730 {}
+N 120 -780 180 -780 {}
+N 200 -540 200 -490 {}
+N 200 -560 200 -540 {}
+N 140 -460 160 -460 {}
+N 140 -540 140 -460 {}
+N 140 -540 200 -540 {}
+N 200 -540 340 -540 {}
+N 340 -540 340 -460 {}
+N 340 -460 360 -460 {}
+N 200 -430 200 -380 {}
+N 200 -460 310 -460 {}
+N 310 -460 310 -380 {}
+N 400 -430 400 -380 {}
+N 400 -460 510 -460 {}
+N 510 -460 510 -380 {}
+N 400 -960 400 -890 {}
+N 340 -860 360 -860 {}
+N 340 -860 340 -790 {}
+N 340 -790 400 -790 {}
+N 400 -830 400 -790 {}
+N 400 -790 400 -490 {}
+N 400 -860 510 -860 {}
+N 510 -960 510 -860 {}
+N 720 -960 720 -890 {}
+N 660 -860 680 -860 {}
+N 660 -860 660 -790 {}
+N 720 -860 810 -860 {}
+N 810 -960 810 -860 {}
+N 720 -830 720 -480 {}
+N 1200 -960 1200 -890 {}
+N 1140 -860 1160 -860 {}
+N 1140 -860 1140 -790 {}
+N 1200 -860 1290 -860 {}
+N 1290 -960 1290 -860 {}
+N 1660 -960 1660 -890 {}
+N 1600 -860 1620 -860 {}
+N 1600 -860 1600 -790 {}
+N 1660 -860 1750 -860 {}
+N 1750 -960 1750 -860 {}
+N 2120 -960 2120 -890 {}
+N 2060 -860 2080 -860 {}
+N 2060 -860 2060 -790 {}
+N 2120 -860 2210 -860 {}
+N 2210 -960 2210 -860 {}
+N 2580 -960 2580 -890 {}
+N 2520 -860 2540 -860 {}
+N 2520 -860 2520 -790 {}
+N 2580 -860 2670 -860 {}
+N 2670 -960 2670 -860 {}
+N 3040 -960 3040 -890 {}
+N 2980 -860 3000 -860 {}
+N 2980 -860 2980 -790 {}
+N 3040 -860 3130 -860 {}
+N 3130 -960 3130 -860 {}
+N 3500 -960 3500 -890 {}
+N 3440 -860 3460 -860 {}
+N 3440 -860 3440 -790 {}
+N 3500 -860 3590 -860 {}
+N 3590 -960 3590 -860 {}
+N 3500 -830 3500 -670 {}
+N 3500 -610 3500 -480 {}
+N 3500 -640 3590 -640 {}
+N 3590 -860 3590 -640 {}
+N 3040 -830 3040 -670 {}
+N 3040 -610 3040 -480 {}
+N 3040 -640 3130 -640 {}
+N 3130 -860 3130 -640 {}
+N 2580 -830 2580 -670 {}
+N 2580 -610 2580 -480 {}
+N 2580 -640 2670 -640 {}
+N 2670 -860 2670 -640 {}
+N 2120 -830 2120 -670 {}
+N 2120 -610 2120 -480 {}
+N 2120 -640 2210 -640 {}
+N 2210 -860 2210 -640 {}
+N 1660 -830 1660 -670 {}
+N 1660 -610 1660 -480 {}
+N 1660 -640 1750 -640 {}
+N 1750 -860 1750 -640 {}
+N 1200 -830 1200 -670 {}
+N 1200 -610 1200 -480 {}
+N 1200 -640 1290 -640 {}
+N 1290 -860 1290 -640 {}
+N 3330 -660 3330 -640 {}
+N 3330 -640 3330 -620 {}
+N 3330 -640 3460 -640 {}
+N 3260 -690 3290 -690 {}
+N 3260 -690 3260 -640 {}
+N 3260 -640 3260 -590 {}
+N 3260 -590 3290 -590 {}
+N 3220 -640 3260 -640 {}
+N 3330 -740 3330 -720 {}
+N 3330 -690 3420 -690 {}
+N 3420 -740 3420 -690 {}
+N 3330 -740 3420 -740 {}
+N 3330 -560 3330 -540 {}
+N 3330 -590 3420 -590 {}
+N 3420 -590 3420 -540 {}
+N 3330 -540 3420 -540 {}
+N 2870 -660 2870 -640 {}
+N 2870 -640 2870 -620 {}
+N 2870 -640 3000 -640 {}
+N 2800 -690 2830 -690 {}
+N 2800 -690 2800 -640 {}
+N 2800 -640 2800 -590 {}
+N 2800 -590 2830 -590 {}
+N 2760 -640 2800 -640 {}
+N 2870 -740 2870 -720 {}
+N 2870 -690 2960 -690 {}
+N 2960 -740 2960 -690 {}
+N 2870 -740 2960 -740 {}
+N 2870 -560 2870 -540 {}
+N 2870 -590 2960 -590 {}
+N 2960 -590 2960 -540 {}
+N 2870 -540 2960 -540 {}
+N 2410 -660 2410 -640 {}
+N 2410 -640 2410 -620 {}
+N 2410 -640 2540 -640 {}
+N 2340 -690 2370 -690 {}
+N 2340 -690 2340 -640 {}
+N 2340 -640 2340 -590 {}
+N 2340 -590 2370 -590 {}
+N 2300 -640 2340 -640 {}
+N 2410 -740 2410 -720 {}
+N 2410 -690 2500 -690 {}
+N 2500 -740 2500 -690 {}
+N 2410 -740 2500 -740 {}
+N 2410 -560 2410 -540 {}
+N 2410 -590 2500 -590 {}
+N 2500 -590 2500 -540 {}
+N 2410 -540 2500 -540 {}
+N 1950 -660 1950 -640 {}
+N 1950 -640 1950 -620 {}
+N 1950 -640 2080 -640 {}
+N 1880 -690 1910 -690 {}
+N 1880 -690 1880 -640 {}
+N 1880 -640 1880 -590 {}
+N 1880 -590 1910 -590 {}
+N 1840 -640 1880 -640 {}
+N 1950 -740 1950 -720 {}
+N 1950 -690 2040 -690 {}
+N 2040 -740 2040 -690 {}
+N 1950 -740 2040 -740 {}
+N 1950 -560 1950 -540 {}
+N 1950 -590 2040 -590 {}
+N 2040 -590 2040 -540 {}
+N 1950 -540 2040 -540 {}
+N 1490 -660 1490 -640 {}
+N 1490 -640 1490 -620 {}
+N 1490 -640 1620 -640 {}
+N 1420 -690 1450 -690 {}
+N 1420 -690 1420 -640 {}
+N 1420 -640 1420 -590 {}
+N 1420 -590 1450 -590 {}
+N 1380 -640 1420 -640 {}
+N 1490 -740 1490 -720 {}
+N 1490 -690 1580 -690 {}
+N 1580 -740 1580 -690 {}
+N 1490 -740 1580 -740 {}
+N 1490 -560 1490 -540 {}
+N 1490 -590 1580 -590 {}
+N 1580 -590 1580 -540 {}
+N 1490 -540 1580 -540 {}
+N 1030 -660 1030 -640 {}
+N 1030 -640 1030 -620 {}
+N 1030 -640 1160 -640 {}
+N 960 -690 990 -690 {}
+N 960 -690 960 -640 {}
+N 960 -640 960 -590 {}
+N 960 -590 990 -590 {}
+N 920 -640 960 -640 {}
+N 1030 -740 1030 -720 {}
+N 1030 -690 1120 -690 {}
+N 1120 -740 1120 -690 {}
+N 1030 -740 1120 -740 {}
+N 1030 -560 1030 -540 {}
+N 1030 -590 1120 -590 {}
+N 1120 -590 1120 -540 {}
+N 1030 -540 1120 -540 {}
+N 3920 -480 3920 -460 {}
+N 3860 -430 3880 -430 {}
+N 3860 -480 3860 -430 {}
+N 3920 -400 3920 -380 {}
+N 3920 -430 4010 -430 {}
+N 4010 -430 4010 -380 {}
+N 720 -480 1200 -480 {}
+N 1200 -480 1660 -480 {}
+N 1660 -480 2120 -480 {}
+N 2120 -480 2580 -480 {}
+N 2580 -480 3040 -480 {}
+N 3040 -480 3500 -480 {}
+N 3500 -480 3860 -480 {}
+N 3860 -480 3920 -480 {}
+N 3920 -480 4040 -480 {}
+N 4340 -960 4340 -890 {}
+N 4280 -860 4300 -860 {}
+N 4280 -860 4280 -790 {}
+N 4340 -860 4430 -860 {}
+N 4430 -960 4430 -860 {}
+N 4340 -830 4340 -740 {}
+N 4340 -740 4340 -680 {}
+N 4340 -680 4340 -650 {}
+N 4220 -740 4340 -740 {}
+N 4280 -620 4300 -620 {}
+N 4280 -680 4280 -620 {}
+N 4280 -680 4340 -680 {}
+N 4340 -590 4340 -560 {}
+N 4340 -560 4340 -530 {}
+N 4280 -500 4300 -500 {}
+N 4280 -560 4280 -500 {}
+N 4280 -560 4340 -560 {}
+N 4340 -470 4340 -380 {}
+N 4340 -620 4430 -620 {}
+N 4430 -620 4430 -500 {}
+N 4430 -500 4430 -380 {}
+N 4340 -500 4430 -500 {}
+N 100 -960 400 -960 {}
+N 400 -960 510 -960 {}
+N 510 -960 720 -960 {}
+N 720 -960 810 -960 {}
+N 810 -960 1200 -960 {}
+N 1200 -960 1290 -960 {}
+N 1290 -960 1660 -960 {}
+N 1660 -960 1750 -960 {}
+N 1750 -960 2120 -960 {}
+N 2120 -960 2210 -960 {}
+N 2210 -960 2580 -960 {}
+N 2580 -960 2670 -960 {}
+N 2670 -960 3040 -960 {}
+N 3040 -960 3130 -960 {}
+N 3130 -960 3500 -960 {}
+N 3500 -960 3590 -960 {}
+N 3590 -960 4340 -960 {}
+N 4340 -960 4430 -960 {}
+N 100 -380 200 -380 {}
+N 200 -380 310 -380 {}
+N 310 -380 400 -380 {}
+N 400 -380 510 -380 {}
+N 510 -380 3920 -380 {}
+N 3920 -380 4010 -380 {}
+N 4010 -380 4340 -380 {}
+N 4340 -380 4430 -380 {}
+N 340 -790 400 -790 {}
+N 400 -790 560 -790 {}
+N 560 -790 660 -790 {}
+N 660 -790 1140 -790 {}
+N 1140 -790 1600 -790 {}
+N 1600 -790 2060 -790 {}
+N 2060 -790 2520 -790 {}
+N 2520 -790 2980 -790 {}
+N 2980 -790 3440 -790 {}
+N 3440 -790 4180 -790 {}
+N 4180 -790 4280 -790 {}
+N 560 -815 560 -790 {}
+N 4180 -815 4180 -790 {}
+N 4880 -930 4880 -910 {}
+N 4880 -850 4880 -830 {}
+N 4880 -770 4880 -750 {}
+N 4880 -690 4880 -670 {}
+C {devices/iopin.sym} 100 -960 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} 100 -380 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} 920 -640 0 0 {name=p3 lab=B0 sim_pinnumber=3}
+C {devices/ipin.sym} 1380 -640 0 0 {name=p4 lab=B1 sim_pinnumber=4}
+C {devices/ipin.sym} 1840 -640 0 0 {name=p5 lab=B2 sim_pinnumber=5}
+C {devices/ipin.sym} 2300 -640 0 0 {name=p6 lab=B3 sim_pinnumber=6}
+C {devices/ipin.sym} 2760 -640 0 0 {name=p7 lab=B4 sim_pinnumber=7}
+C {devices/ipin.sym} 3220 -640 0 0 {name=p8 lab=HALF sim_pinnumber=8}
+C {devices/iopin.sym} 4040 -480 0 0 {name=p9 lab=VBIAS sim_pinnumber=9}
+C {devices/iopin.sym} 4220 -740 0 1 {name=p10 lab=VCAS sim_pinnumber=10}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 -780 0 0 {name=RREF[23:0]
 L=3.13
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 380 -830 0 1 {name=l1 lab=VDD,CHAIN[1:23]}
-C {devices/lab_pin.sym} 380 -770 0 1 {name=l2 lab=CHAIN[1:23],NREF}
-C {devices/lab_pin.sym} 360 -800 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -660 0 0 {name=MREF L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -690 0 1 {name=l4 lab=NREF}
-C {devices/lab_pin.sym} 360 -660 0 0 {name=l5 lab=NREF}
-C {devices/lab_pin.sym} 400 -630 0 1 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 400 -660 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -540 0 0 {name=MSINK L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -570 0 1 {name=l8 lab=PGATE}
-C {devices/lab_pin.sym} 360 -540 0 0 {name=l9 lab=NREF}
-C {devices/lab_pin.sym} 400 -510 0 1 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 400 -540 0 1 {name=l11 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -420 0 0 {name=MPDIODE L=1 W=14 nf=14 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -450 0 1 {name=l12 lab=VDD}
-C {devices/lab_pin.sym} 360 -420 0 0 {name=l13 lab=PGATE}
-C {devices/lab_pin.sym} 400 -390 0 1 {name=l14 lab=PGATE}
-C {devices/lab_pin.sym} 400 -420 0 1 {name=l15 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -800 0 0 {name=MBASE L=1 W=36 nf=36 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -830 0 1 {name=l16 lab=VDD}
-C {devices/lab_pin.sym} 1160 -800 0 0 {name=l17 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -770 0 1 {name=l18 lab=VBIAS}
-C {devices/lab_pin.sym} 1200 -800 0 1 {name=l19 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -680 0 0 {name=MUNIT0 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -710 0 1 {name=l20 lab=VDD}
-C {devices/lab_pin.sym} 1160 -680 0 0 {name=l21 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -650 0 1 {name=l22 lab=LEG[0]}
-C {devices/lab_pin.sym} 1200 -680 0 1 {name=l23 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -580 0 0 {name=MUNIT1 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -610 0 1 {name=l24 lab=VDD}
-C {devices/lab_pin.sym} 1160 -580 0 0 {name=l25 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -550 0 1 {name=l26 lab=LEG[1]}
-C {devices/lab_pin.sym} 1200 -580 0 1 {name=l27 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -480 0 0 {name=MUNIT2 L=1 W=8 nf=8 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -510 0 1 {name=l28 lab=VDD}
-C {devices/lab_pin.sym} 1160 -480 0 0 {name=l29 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -450 0 1 {name=l30 lab=LEG[2]}
-C {devices/lab_pin.sym} 1200 -480 0 1 {name=l31 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -380 0 0 {name=MUNIT3 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -410 0 1 {name=l32 lab=VDD}
-C {devices/lab_pin.sym} 1160 -380 0 0 {name=l33 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -350 0 1 {name=l34 lab=LEG[3]}
-C {devices/lab_pin.sym} 1200 -380 0 1 {name=l35 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -280 0 0 {name=MUNIT4 L=1 W=32 nf=32 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -310 0 1 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 1160 -280 0 0 {name=l37 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -250 0 1 {name=l38 lab=LEG[4]}
-C {devices/lab_pin.sym} 1200 -280 0 1 {name=l39 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -180 0 0 {name=MHALF L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -210 0 1 {name=l40 lab=VDD}
-C {devices/lab_pin.sym} 1160 -180 0 0 {name=l41 lab=PGATE}
-C {devices/lab_pin.sym} 1200 -150 0 1 {name=l42 lab=LEG[5]}
-C {devices/lab_pin.sym} 1200 -180 0 1 {name=l43 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 -780 0 0 {name=MSWITCH[5:0] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -810 0 1 {name=l44 lab=LEG[5:0]}
-C {devices/lab_pin.sym} 1760 -780 0 0 {name=l45 lab=OFF[5:0]}
-C {devices/lab_pin.sym} 1800 -750 0 1 {name=l46 lab=VBIAS}
-C {devices/lab_pin.sym} 1800 -780 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 -640 0 0 {name=MINVP[5:0] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -670 0 1 {name=l48 lab=VDD}
-C {devices/lab_pin.sym} 1760 -640 0 0 {name=l49 lab=HALF,B4,B3,B2,B1,B0}
-C {devices/lab_pin.sym} 1800 -610 0 1 {name=l50 lab=OFF[5:0]}
-C {devices/lab_pin.sym} 1800 -640 0 1 {name=l51 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -520 0 0 {name=MINVN[5:0] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -550 0 1 {name=l52 lab=OFF[5:0]}
-C {devices/lab_pin.sym} 1760 -520 0 0 {name=l53 lab=HALF,B4,B3,B2,B1,B0}
-C {devices/lab_pin.sym} 1800 -490 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 1800 -520 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -300 0 0 {name=MDIODE L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -330 0 1 {name=l56 lab=VBIAS}
-C {devices/lab_pin.sym} 1760 -300 0 0 {name=l57 lab=VBIAS}
-C {devices/lab_pin.sym} 1800 -270 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 1800 -300 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -800 0 0 {name=MCASFEED L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -830 0 1 {name=l60 lab=VDD}
-C {devices/lab_pin.sym} 2360 -800 0 0 {name=l61 lab=PGATE}
-C {devices/lab_pin.sym} 2400 -770 0 1 {name=l62 lab=VCAS}
-C {devices/lab_pin.sym} 2400 -800 0 1 {name=l63 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -680 0 0 {name=MCASTOP L=0.25 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -710 0 1 {name=l64 lab=VCAS}
-C {devices/lab_pin.sym} 2360 -680 0 0 {name=l65 lab=VCAS}
-C {devices/lab_pin.sym} 2400 -650 0 1 {name=l66 lab=STACK}
-C {devices/lab_pin.sym} 2400 -680 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -560 0 0 {name=MCASBOTTOM L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -590 0 1 {name=l68 lab=STACK}
-C {devices/lab_pin.sym} 2360 -560 0 0 {name=l69 lab=STACK}
-C {devices/lab_pin.sym} 2400 -530 0 1 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 2400 -560 0 1 {name=l71 lab=VSS}
-C {devices/capa.sym} 2380 -320 0 0 {name=CWVBIAS value=20f}
-C {devices/lab_pin.sym} 2380 -350 0 1 {name=l72 lab=VBIAS}
-C {devices/lab_pin.sym} 2380 -290 0 1 {name=l73 lab=VSS}
-C {devices/capa.sym} 2380 -200 0 0 {name=CWPGATE value=20f}
-C {devices/lab_pin.sym} 2380 -230 0 1 {name=l74 lab=PGATE}
-C {devices/lab_pin.sym} 2380 -170 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 200 -830 0 0 {name=l2 lab=VDD,CHAIN[1:23]}
+C {devices/lab_pin.sym} 200 -730 0 0 {name=l3 lab=CHAIN[1:23],NREF}
+C {devices/lab_pin.sym} 120 -780 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -460 0 0 {name=MREF L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -460 0 0 {name=MSINK L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -860 0 0 {name=MPDIODE L=1 W=14 nf=14 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -560 0 1 {name=l9 lab=NREF}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=36 nf=36 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -860 0 0 {name=MUNIT0 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -860 0 0 {name=MUNIT1 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=MUNIT2 L=1 W=8 nf=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -860 0 0 {name=MUNIT3 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 -860 0 0 {name=MUNIT4 L=1 W=32 nf=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 -860 0 0 {name=MHALF L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 -640 0 0 {name=MSWITCH[5] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 -640 0 0 {name=MSWITCH[4] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -640 0 0 {name=MSWITCH[3] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -640 0 0 {name=MSWITCH[2] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 0 {name=MSWITCH[1] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -640 0 0 {name=MSWITCH[0] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3310 -690 0 0 {name=MINVP[5] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 -690 0 0 {name=MINVP[4] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2390 -690 0 0 {name=MINVP[3] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1930 -690 0 0 {name=MINVP[2] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1470 -690 0 0 {name=MINVP[1] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1010 -690 0 0 {name=MINVP[0] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3310 -590 0 0 {name=MINVN[5] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3330 -740 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 3330 -540 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2850 -590 0 0 {name=MINVN[4] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2870 -740 0 0 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 2870 -540 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2390 -590 0 0 {name=MINVN[3] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2410 -740 0 0 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 2410 -540 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1930 -590 0 0 {name=MINVN[2] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1950 -740 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 1950 -540 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1470 -590 0 0 {name=MINVN[1] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1490 -740 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 1490 -540 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1010 -590 0 0 {name=MINVN[0] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1030 -740 0 0 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 1030 -540 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -430 0 0 {name=MDIODE L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 -860 0 0 {name=MCASFEED L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 -620 0 0 {name=MCASTOP L=0.25 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -815 0 1 {name=l70 lab=PGATE}
+C {devices/lab_pin.sym} 4180 -815 0 1 {name=l71 lab=PGATE}
+C {devices/capa.sym} 4880 -880 0 0 {name=CWVBIAS value=20f}
+C {devices/lab_pin.sym} 4880 -930 0 1 {name=l74 lab=VBIAS}
+C {devices/lab_pin.sym} 4880 -830 0 1 {name=l75 lab=VSS}
+C {devices/capa.sym} 4880 -720 0 0 {name=CWPGATE value=20f}
+C {devices/lab_pin.sym} 4880 -770 0 1 {name=l78 lab=PGATE}
+C {devices/lab_pin.sym} 4880 -670 0 1 {name=l79 lab=VSS}

@@ -3,15 +3,15 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-T {@symname} -54 -6 0 0 0.3 0.3 {}
-T {@name} 135 -72 0 0 0.2 0.2 {}
-P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=VDD dir=inout sim_pinnumber=1}
-L 7 130 -50 150 -50 {}
-T {VDD} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=VSS dir=inout sim_pinnumber=2}
-L 7 130 -30 150 -30 {}
-T {VSS} 125 -34 0 1 0.2 0.2 {}
+T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
+T {@name} 135 -92 0 0 0.2 0.2 {}
+P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+B 5 -62.5 -102.5 -57.5 -97.5 {name=VDD dir=inout sim_pinnumber=1}
+L 7 -60 -100 -60 -80 {}
+T {VDD} -60 -76 0 0 0.2 0.2 {hcenter=true}
+B 5 -62.5 97.5 -57.5 102.5 {name=VSS dir=inout sim_pinnumber=2}
+L 7 -60 100 -60 80 {}
+T {VSS} -60 64 0 0 0.2 0.2 {hcenter=true}
 B 5 -152.5 -52.5 -147.5 -47.5 {name=B0 dir=in sim_pinnumber=3}
 L 4 -150 -50 -130 -50 {}
 T {B0} -125 -54 0 0 0.2 0.2 {}
@@ -30,9 +30,9 @@ T {B4} -125 26 0 0 0.2 0.2 {}
 B 5 -152.5 47.5 -147.5 52.5 {name=HALF dir=in sim_pinnumber=8}
 L 4 -150 50 -130 50 {}
 T {HALF} -125 46 0 0 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=VBIAS dir=inout sim_pinnumber=9}
-L 7 130 -10 150 -10 {}
-T {VBIAS} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=VCAS dir=inout sim_pinnumber=10}
-L 7 130 10 150 10 {}
-T {VCAS} 125 6 0 1 0.2 0.2 {}
+B 5 57.5 -102.5 62.5 -97.5 {name=VBIAS dir=inout sim_pinnumber=9}
+L 7 60 -100 60 -80 {}
+T {VBIAS} 60 -76 0 0 0.2 0.2 {hcenter=true}
+B 5 57.5 97.5 62.5 102.5 {name=VCAS dir=inout sim_pinnumber=10}
+L 7 60 100 60 80 {}
+T {VCAS} 60 64 0 0 0.2 0.2 {hcenter=true}

@@ -4,131 +4,263 @@ K {}
 V {}
 S {}
 E {}
-N -730 -510 -730 -490 {lab=clock_n}
-N -770 -540 -790 -540 {lab=CLK}
-N -730 -570 -730 -590 {lab=VDD}
-N -730 -540 -640 -540 {lab=VDD}
-N -730 -410 -730 -430 {lab=clock_n}
-N -770 -380 -790 -380 {lab=CLK}
-N -730 -350 -730 -330 {lab=VSS}
-N -730 -380 -640 -380 {lab=VSS}
-N -450 -510 -450 -490 {lab=clock}
-N -490 -540 -510 -540 {lab=clock_n}
-N -450 -570 -450 -590 {lab=VDD}
-N -450 -540 -360 -540 {lab=VDD}
-N -450 -410 -450 -430 {lab=clock}
-N -490 -380 -510 -380 {lab=clock_n}
-N -450 -350 -450 -330 {lab=VSS}
-N -450 -380 -360 -380 {lab=VSS}
-N 20 -670 20 -650 {lab=latch_p}
-N -20 -700 -40 -700 {lab=clock}
-N 20 -730 20 -750 {lab=VDD}
-N 20 -700 110 -700 {lab=VDD}
-N 290 -670 290 -650 {lab=latch_p}
-N 250 -700 230 -700 {lab=latch_n}
-N 290 -730 290 -750 {lab=VDD}
-N 290 -700 380 -700 {lab=VDD}
-N 580 -670 580 -650 {lab=latch_n}
-N 620 -700 640 -700 {lab=latch_p}
-N 580 -730 580 -750 {lab=VDD}
-N 580 -700 490 -700 {lab=VDD}
-N 850 -670 850 -650 {lab=latch_n}
-N 890 -700 910 -700 {lab=clock}
-N 850 -730 850 -750 {lab=VDD}
-N 850 -700 760 -700 {lab=VDD}
-N 20 -510 20 -490 {lab=drain_p}
-N -20 -540 -40 -540 {lab=clock}
-N 20 -570 20 -590 {lab=VDD}
-N 20 -540 110 -540 {lab=VDD}
-N 290 -570 290 -590 {lab=latch_p}
-N 250 -540 230 -540 {lab=latch_n}
-N 290 -510 290 -490 {lab=drain_p}
-N 290 -540 380 -540 {lab=VSS}
-N 580 -570 580 -590 {lab=latch_n}
-N 620 -540 640 -540 {lab=latch_p}
-N 580 -510 580 -490 {lab=drain_n}
-N 580 -540 490 -540 {lab=VSS}
-N 850 -510 850 -490 {lab=drain_n}
-N 890 -540 910 -540 {lab=clock}
-N 850 -570 850 -590 {lab=VDD}
-N 850 -540 760 -540 {lab=VDD}
-N 290 -410 290 -430 {lab=drain_p}
-N 250 -380 230 -380 {lab=INP}
-N 290 -350 290 -330 {lab=tail}
-N 290 -380 380 -380 {lab=VSS}
-N 580 -410 580 -430 {lab=drain_n}
-N 620 -380 640 -380 {lab=INN}
-N 580 -350 580 -330 {lab=tail}
-N 580 -380 490 -380 {lab=VSS}
-N 455 -250 455 -270 {lab=tail}
-N 415 -220 395 -220 {lab=clock}
-N 455 -190 455 -170 {lab=VSS}
-N 455 -220 545 -220 {lab=VSS}
-N 1220 -670 1220 -650 {lab=set}
-N 1180 -700 1160 -700 {lab=latch_p}
-N 1220 -730 1220 -750 {lab=VDD}
-N 1220 -700 1310 -700 {lab=VDD}
-N 1220 -570 1220 -590 {lab=set}
-N 1180 -540 1160 -540 {lab=latch_p}
-N 1220 -510 1220 -490 {lab=VSS}
-N 1220 -540 1310 -540 {lab=VSS}
-N 1220 -350 1220 -330 {lab=reset}
-N 1180 -380 1160 -380 {lab=latch_n}
-N 1220 -410 1220 -430 {lab=VDD}
-N 1220 -380 1310 -380 {lab=VDD}
-N 1220 -250 1220 -270 {lab=reset}
-N 1180 -220 1160 -220 {lab=latch_n}
-N 1220 -190 1220 -170 {lab=VSS}
-N 1220 -220 1310 -220 {lab=VSS}
-N 1570 -670 1570 -650 {lab=hold_stack}
-N 1530 -700 1510 -700 {lab=reset}
-N 1570 -730 1570 -750 {lab=VDD}
-N 1570 -700 1660 -700 {lab=VDD}
-N 1570 -510 1570 -490 {lab=hold}
-N 1530 -540 1510 -540 {lab=hold_n}
-N 1570 -570 1570 -590 {lab=hold_stack}
-N 1570 -540 1660 -540 {lab=VDD}
-N 1570 -410 1570 -430 {lab=hold}
-N 1530 -380 1510 -380 {lab=reset}
-N 1570 -350 1570 -330 {lab=VSS}
-N 1570 -380 1660 -380 {lab=VSS}
-N 1570 -250 1570 -270 {lab=hold}
-N 1530 -220 1510 -220 {lab=hold_n}
-N 1570 -190 1570 -170 {lab=VSS}
-N 1570 -220 1660 -220 {lab=VSS}
-N 1890 -670 1890 -650 {lab=hold_n_stack}
-N 1850 -700 1830 -700 {lab=set}
-N 1890 -730 1890 -750 {lab=VDD}
-N 1890 -700 1980 -700 {lab=VDD}
-N 1890 -510 1890 -490 {lab=hold_n}
-N 1850 -540 1830 -540 {lab=hold}
-N 1890 -570 1890 -590 {lab=hold_n_stack}
-N 1890 -540 1980 -540 {lab=VDD}
-N 1890 -410 1890 -430 {lab=hold_n}
-N 1850 -380 1830 -380 {lab=set}
-N 1890 -350 1890 -330 {lab=VSS}
-N 1890 -380 1980 -380 {lab=VSS}
-N 1890 -250 1890 -270 {lab=hold_n}
-N 1850 -220 1830 -220 {lab=hold}
-N 1890 -190 1890 -170 {lab=VSS}
-N 1890 -220 1980 -220 {lab=VSS}
-N 2220 -510 2220 -490 {lab=OUT}
-N 2180 -540 2160 -540 {lab=hold_n}
-N 2220 -570 2220 -590 {lab=VDD}
-N 2220 -540 2310 -540 {lab=VDD}
-N 2220 -410 2220 -430 {lab=OUT}
-N 2180 -380 2160 -380 {lab=hold_n}
-N 2220 -350 2220 -330 {lab=VSS}
-N 2220 -380 2310 -380 {lab=VSS}
-C {devices/iopin.sym} -1050 -700 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} -1050 -660 0 0 {name=p2 lab=VSS sim_pinnumber=2}
-C {devices/ipin.sym} -1050 -620 0 0 {name=p3 lab=CLK sim_pinnumber=3}
-C {devices/ipin.sym} -1050 -580 0 0 {name=p4 lab=INP sim_pinnumber=4}
-C {devices/ipin.sym} -1050 -540 0 0 {name=p5 lab=INN sim_pinnumber=5}
-C {devices/opin.sym} -1050 -500 0 0 {name=p6 lab=OUT sim_pinnumber=6}
-T {Typed out by xschem/generate/comparator.py;
-edit the script, not this sheet} -1130 -860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -750 -540 0 0 {name=Mclock_p1
+T {CLOCK BUFFER} 60 -1090 0 0 0.4 0.4 {}
+T {one small gate on CLK,
+sharp edges for the tail
+and the resets} 60 -270 0 0 0.2 0.2 {}
+T {STRONGARM} 740 -1090 0 0 0.4 0.4 {}
+T {resets at minimum size,
+the precharge lasts 50 ns} 740 -1030 0 0 0.2 0.2 {}
+T {latch pairs 2 um2 each, their offset
+is divided by the input pair gain} 1090 -1030 0 0 0.2 0.2 {}
+T {input pair 20 um2 each
+for 1.2 mV offset sigma} 720 -480 0 0 0.2 0.2 {}
+T {weak tail gives decisions
+in 1.2 to 2.8 ns, less
+kickback and droop} 1310 -425 0 0 0.2 0.2 {}
+T {LATCH OUTPUT BUFFERS} 1860 -1090 0 0 0.4 0.4 {}
+T {equal loads on latch_p and latch_n whatever
+is held. Low threshold so the common
+droop does not trip them} 1860 -1030 0 0 0.2 0.2 {}
+T {SET-RESET LATCH} 2540 -1090 0 0 0.4 0.4 {}
+T {NOR set-reset latch at logic sizes,
+holds while set and reset are low} 2540 -1030 0 0 0.2 0.2 {}
+T {OUTPUT} 3480 -1090 0 0 0.4 0.4 {}
+T {output inverter
+drives the logic} 3480 -1030 0 0 0.2 0.2 {}
+N 180 -940 180 -830 {}
+N 180 -800 270 -800 {}
+N 270 -940 270 -800 {}
+N 180 -410 180 -300 {}
+N 180 -440 270 -440 {}
+N 270 -440 270 -300 {}
+N 180 -770 180 -620 {}
+N 180 -620 180 -470 {}
+N 120 -800 140 -800 {}
+N 120 -800 120 -620 {}
+N 120 -620 120 -440 {}
+N 120 -440 140 -440 {}
+N 440 -940 440 -830 {}
+N 440 -800 530 -800 {}
+N 530 -940 530 -800 {}
+N 440 -410 440 -300 {}
+N 440 -440 530 -440 {}
+N 530 -440 530 -300 {}
+N 440 -770 440 -620 {}
+N 440 -620 440 -470 {}
+N 380 -800 400 -800 {}
+N 380 -800 380 -620 {}
+N 380 -620 380 -440 {}
+N 380 -440 400 -440 {}
+N 80 -620 120 -620 {}
+N 180 -620 380 -620 {}
+N 440 -620 640 -620 {}
+N 880 -940 880 -870 {}
+N 1060 -940 1060 -870 {}
+N 880 -840 970 -840 {}
+N 970 -840 1060 -840 {}
+N 970 -940 970 -840 {}
+N 880 -810 880 -780 {}
+N 880 -780 1060 -780 {}
+N 820 -780 880 -780 {}
+N 1060 -810 1060 -780 {}
+N 1060 -780 1060 -750 {}
+N 1060 -750 1060 -690 {}
+N 1100 -840 1100 -730 {}
+N 1100 -730 1100 -660 {}
+N 970 -660 1060 -660 {}
+N 1060 -630 1060 -590 {}
+N 1060 -590 1060 -550 {}
+N 780 -700 780 -670 {}
+N 780 -640 870 -640 {}
+N 870 -700 870 -640 {}
+N 780 -700 870 -700 {}
+N 780 -610 780 -590 {}
+N 780 -590 1060 -590 {}
+N 1060 -520 1150 -520 {}
+N 1060 -490 1060 -460 {}
+N 1060 -460 1200 -460 {}
+N 1520 -940 1520 -870 {}
+N 1340 -940 1340 -870 {}
+N 1430 -840 1520 -840 {}
+N 1340 -840 1430 -840 {}
+N 1430 -940 1430 -840 {}
+N 1520 -810 1520 -780 {}
+N 1340 -780 1520 -780 {}
+N 1520 -780 1580 -780 {}
+N 1340 -810 1340 -780 {}
+N 1340 -780 1340 -730 {}
+N 1340 -730 1340 -690 {}
+N 1300 -840 1300 -750 {}
+N 1300 -750 1300 -660 {}
+N 1340 -660 1430 -660 {}
+N 1340 -630 1340 -590 {}
+N 1340 -590 1340 -550 {}
+N 1620 -700 1620 -670 {}
+N 1530 -640 1620 -640 {}
+N 1530 -700 1530 -640 {}
+N 1530 -700 1620 -700 {}
+N 1620 -610 1620 -590 {}
+N 1340 -590 1620 -590 {}
+N 1250 -520 1340 -520 {}
+N 1340 -490 1340 -460 {}
+N 1200 -460 1340 -460 {}
+N 1060 -750 1300 -750 {}
+N 1100 -730 1340 -730 {}
+N 1200 -460 1200 -430 {}
+N 1200 -370 1200 -300 {}
+N 1200 -400 1290 -400 {}
+N 1290 -400 1290 -300 {}
+N 960 -520 1020 -520 {}
+N 1380 -520 1440 -520 {}
+N 640 -840 840 -840 {}
+N 640 -840 640 -640 {}
+N 640 -640 640 -620 {}
+N 640 -620 640 -400 {}
+N 640 -400 1160 -400 {}
+N 640 -640 740 -640 {}
+N 1560 -840 1760 -840 {}
+N 1760 -840 1760 -640 {}
+N 1760 -640 1760 -600 {}
+N 1660 -640 1760 -640 {}
+N 1980 -940 1980 -830 {}
+N 1980 -800 2070 -800 {}
+N 2070 -940 2070 -800 {}
+N 1980 -410 1980 -300 {}
+N 1980 -440 2070 -440 {}
+N 2070 -440 2070 -300 {}
+N 1980 -770 1980 -620 {}
+N 1980 -620 1980 -470 {}
+N 1920 -800 1940 -800 {}
+N 1920 -800 1920 -620 {}
+N 1920 -620 1920 -440 {}
+N 1920 -440 1940 -440 {}
+N 1880 -620 1920 -620 {}
+N 1980 -620 2040 -620 {}
+N 2280 -940 2280 -830 {}
+N 2280 -800 2370 -800 {}
+N 2370 -940 2370 -800 {}
+N 2280 -410 2280 -300 {}
+N 2280 -440 2370 -440 {}
+N 2370 -440 2370 -300 {}
+N 2280 -770 2280 -620 {}
+N 2280 -620 2280 -470 {}
+N 2220 -800 2240 -800 {}
+N 2220 -800 2220 -620 {}
+N 2220 -620 2220 -440 {}
+N 2220 -440 2240 -440 {}
+N 2180 -620 2220 -620 {}
+N 2280 -620 2340 -620 {}
+N 2680 -940 2680 -850 {}
+N 2680 -820 2770 -820 {}
+N 2770 -940 2770 -820 {}
+N 2680 -790 2680 -730 {}
+N 2590 -700 2680 -700 {}
+N 2680 -670 2680 -620 {}
+N 2680 -620 2680 -600 {}
+N 2680 -600 2680 -560 {}
+N 2680 -560 2680 -520 {}
+N 2680 -520 2680 -470 {}
+N 2680 -520 2880 -520 {}
+N 2880 -520 2880 -470 {}
+N 2680 -410 2680 -300 {}
+N 2880 -410 2880 -300 {}
+N 2680 -440 2780 -440 {}
+N 2780 -440 2780 -300 {}
+N 2780 -440 2880 -440 {}
+N 2720 -700 2960 -700 {}
+N 2960 -700 2960 -600 {}
+N 2960 -600 2960 -440 {}
+N 2920 -440 2960 -440 {}
+N 3280 -940 3280 -850 {}
+N 3190 -820 3280 -820 {}
+N 3190 -940 3190 -820 {}
+N 3280 -790 3280 -730 {}
+N 3280 -700 3370 -700 {}
+N 3280 -670 3280 -620 {}
+N 3280 -620 3280 -600 {}
+N 3280 -600 3280 -560 {}
+N 3280 -560 3280 -520 {}
+N 3280 -520 3280 -470 {}
+N 3080 -520 3280 -520 {}
+N 3080 -520 3080 -470 {}
+N 3280 -410 3280 -300 {}
+N 3080 -410 3080 -300 {}
+N 3180 -440 3280 -440 {}
+N 3180 -440 3180 -300 {}
+N 3080 -440 3180 -440 {}
+N 3000 -700 3240 -700 {}
+N 3000 -700 3000 -560 {}
+N 3000 -560 3000 -440 {}
+N 3000 -440 3040 -440 {}
+N 2510 -820 2640 -820 {}
+N 2510 -820 2510 -620 {}
+N 2510 -620 2510 -440 {}
+N 2510 -440 2640 -440 {}
+N 2470 -620 2510 -620 {}
+N 3320 -820 3360 -820 {}
+N 3320 -440 3360 -440 {}
+N 2680 -560 3000 -560 {}
+N 2960 -600 3280 -600 {}
+N 3560 -940 3560 -830 {}
+N 3560 -800 3650 -800 {}
+N 3650 -940 3650 -800 {}
+N 3560 -410 3560 -300 {}
+N 3560 -440 3650 -440 {}
+N 3650 -440 3650 -300 {}
+N 3560 -770 3560 -620 {}
+N 3560 -620 3560 -470 {}
+N 3500 -800 3520 -800 {}
+N 3500 -800 3500 -620 {}
+N 3500 -620 3500 -440 {}
+N 3500 -440 3520 -440 {}
+N 3280 -620 3500 -620 {}
+N 3560 -620 3620 -620 {}
+N 40 -940 180 -940 {}
+N 180 -940 270 -940 {}
+N 270 -940 440 -940 {}
+N 440 -940 530 -940 {}
+N 530 -940 880 -940 {}
+N 880 -940 970 -940 {}
+N 970 -940 1060 -940 {}
+N 1060 -940 1340 -940 {}
+N 1340 -940 1430 -940 {}
+N 1430 -940 1520 -940 {}
+N 1520 -940 1980 -940 {}
+N 1980 -940 2070 -940 {}
+N 2070 -940 2280 -940 {}
+N 2280 -940 2370 -940 {}
+N 2370 -940 2680 -940 {}
+N 2680 -940 2770 -940 {}
+N 2770 -940 3190 -940 {}
+N 3190 -940 3280 -940 {}
+N 3280 -940 3560 -940 {}
+N 3560 -940 3650 -940 {}
+N 40 -300 180 -300 {}
+N 180 -300 270 -300 {}
+N 270 -300 440 -300 {}
+N 440 -300 530 -300 {}
+N 530 -300 1200 -300 {}
+N 1200 -300 1290 -300 {}
+N 1290 -300 1980 -300 {}
+N 1980 -300 2070 -300 {}
+N 2070 -300 2280 -300 {}
+N 2280 -300 2370 -300 {}
+N 2370 -300 2680 -300 {}
+N 2680 -300 2780 -300 {}
+N 2780 -300 2880 -300 {}
+N 2880 -300 3080 -300 {}
+N 3080 -300 3180 -300 {}
+N 3180 -300 3280 -300 {}
+N 3280 -300 3560 -300 {}
+N 3560 -300 3650 -300 {}
+C {devices/iopin.sym} 40 -940 0 1 {name=p1 lab=VDD sim_pinnumber=1}
+C {devices/iopin.sym} 40 -300 0 1 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} 80 -620 0 0 {name=p3 lab=CLK sim_pinnumber=3}
+C {devices/ipin.sym} 960 -520 0 0 {name=p4 lab=INP sim_pinnumber=4}
+C {devices/ipin.sym} 1440 -520 0 1 {name=p5 lab=INN sim_pinnumber=5}
+C {devices/opin.sym} 3620 -620 0 0 {name=p6 lab=OUT sim_pinnumber=6}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -800 0 0 {name=Mclock_p1
 W=1
 L=0.15
 nf=1
@@ -141,7 +273,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} -750 -380 0 0 {name=Mclock_n1
+C {sky130_fd_pr/nfet_01v8.sym} 160 -440 0 0 {name=Mclock_n1
 W=0.5
 L=0.15
 nf=1
@@ -154,7 +286,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} -470 -540 0 0 {name=Mclock_p2
+C {sky130_fd_pr/pfet_01v8.sym} 420 -800 0 0 {name=Mclock_p2
 W=2
 L=0.15
 nf=1
@@ -167,7 +299,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} -470 -380 0 0 {name=Mclock_n2
+C {sky130_fd_pr/nfet_01v8.sym} 420 -440 0 0 {name=Mclock_n2
 W=1
 L=0.15
 nf=1
@@ -180,10 +312,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-T {clock buffer: one small gate
-on CLK, sharp edges for
-the tail and the resets} -800 -250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=Mprecharge_latch_p
+C {sky130_fd_pr/pfet_01v8.sym} 860 -840 0 0 {name=Mprecharge_latch_p
 W=1
 L=0.15
 nf=1
@@ -196,7 +325,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 270 -700 0 0 {name=Mcross_p
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -840 0 1 {name=Mcross_p
 W=4
 L=0.5
 nf=1
@@ -209,7 +338,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 1 {name=Mcross_n
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -840 0 0 {name=Mcross_n
 W=4
 L=0.5
 nf=1
@@ -222,7 +351,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 870 -700 0 1 {name=Mprecharge_latch_n
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -840 0 1 {name=Mprecharge_latch_n
 W=1
 L=0.15
 nf=1
@@ -235,7 +364,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -540 0 0 {name=Mprecharge_drain_p
+C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=Mprecharge_drain_p
 W=1
 L=0.15
 nf=1
@@ -248,20 +377,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 270 -540 0 0 {name=Mregen_p
-W=4
-L=0.5
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -540 0 1 {name=Mregen_n
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -660 0 1 {name=Mregen_p
 W=4
 L=0.5
 nf=1
@@ -274,7 +390,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 870 -540 0 1 {name=Mprecharge_drain_n
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -660 0 0 {name=Mregen_n
+W=4
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 1 {name=Mprecharge_drain_n
 W=1
 L=0.15
 nf=1
@@ -287,7 +416,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 270 -380 0 0 {name=Minput_p
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -520 0 0 {name=Minput_p
 W=40
 L=0.5
 nf=8
@@ -300,7 +429,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 1 {name=Minput_n
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -520 0 1 {name=Minput_n
 W=40
 L=0.5
 nf=8
@@ -313,7 +442,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 435 -220 0 0 {name=Mtail
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -400 0 0 {name=Mtail
 W=1
 L=0.3
 nf=1
@@ -326,15 +455,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-T {resets at minimum size,
-the precharge lasts 50 ns} -60 -860 0 0 0.25 0.25 {}
-T {latch pairs 2 um2 each, their offset
-is divided by the input pair gain} 300 -860 0 0 0.25 0.25 {}
-T {input pair 20 um2 each
-for 1.2 mV offset sigma} 100 -130 0 0 0.25 0.25 {}
-T {weak tail: decisions in 1.2 to
-2.8 ns, less kickback and droop} 520 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=Mset_p
+C {devices/lab_pin.sym} 820 -780 0 0 {name=l20 lab=latch_p}
+C {devices/lab_pin.sym} 970 -660 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 780 -700 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 1150 -520 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1580 -780 0 1 {name=l24 lab=latch_n}
+C {devices/lab_pin.sym} 1430 -660 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1620 -700 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1250 -520 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 640 -840 0 0 {name=l30 lab=clock}
+C {devices/lab_pin.sym} 1760 -600 0 1 {name=l31 lab=clock}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -800 0 0 {name=Mreset_p
 W=0.42
 L=0.15
 nf=1
@@ -347,7 +478,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -540 0 0 {name=Mset_n
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -440 0 0 {name=Mreset_n
 W=1
 L=0.15
 nf=1
@@ -360,7 +491,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -380 0 0 {name=Mreset_p
+C {devices/lab_pin.sym} 1880 -620 0 0 {name=l36 lab=latch_n}
+C {devices/lab_pin.sym} 2040 -620 0 1 {name=l37 lab=reset}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -800 0 0 {name=Mset_p
 W=0.42
 L=0.15
 nf=1
@@ -373,7 +506,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=Mreset_n
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -440 0 0 {name=Mset_n
 W=1
 L=0.15
 nf=1
@@ -386,23 +519,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-T {equal loads on latch_p and latch_n
-whatever is held; low threshold so
-the common droop does not trip them} 1080 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -700 0 0 {name=Mhold_p1
-W=1
-L=0.15
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -540 0 0 {name=Mhold_p2
+C {devices/lab_pin.sym} 2180 -620 0 0 {name=l40 lab=latch_p}
+C {devices/lab_pin.sym} 2340 -620 0 1 {name=l41 lab=set}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 -820 0 0 {name=Mhold_p1
 W=1
 L=0.15
 nf=1
@@ -415,33 +534,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -380 0 0 {name=Mhold_n1
-W=0.5
-L=0.15
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -220 0 0 {name=Mhold_n2
-W=0.5
-L=0.15
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 1870 -700 0 0 {name=Mhold_n_p1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -700 0 1 {name=Mhold_p2
 W=1
 L=0.15
 nf=1
@@ -454,7 +547,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/pfet_01v8.sym} 1870 -540 0 0 {name=Mhold_n_p2
+C {sky130_fd_pr/nfet_01v8.sym} 2660 -440 0 0 {name=Mhold_n1
+W=0.5
+L=0.15
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -440 0 1 {name=Mhold_n2
+W=0.5
+L=0.15
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
+C {devices/lab_pin.sym} 2590 -700 0 0 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -820 0 1 {name=Mhold_n_p1
 W=1
 L=0.15
 nf=1
@@ -467,7 +587,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1870 -380 0 0 {name=Mhold_n_n1
+C {sky130_fd_pr/pfet_01v8.sym} 3260 -700 0 0 {name=Mhold_n_p2
+W=1
+L=0.15
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -440 0 1 {name=Mhold_n_n1
 W=0.5
 L=0.15
 nf=1
@@ -480,7 +613,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 1870 -220 0 0 {name=Mhold_n_n2
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -440 0 0 {name=Mhold_n_n2
 W=0.5
 L=0.15
 nf=1
@@ -493,9 +626,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-T {NOR set-reset latch, logic sizes;
-holds while set and reset are low} 1530 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -540 0 0 {name=Mout_p
+C {devices/lab_pin.sym} 3370 -700 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 2470 -620 0 0 {name=l54 lab=reset}
+C {devices/lab_pin.sym} 3360 -820 0 1 {name=l55 lab=set}
+C {devices/lab_pin.sym} 3360 -440 0 1 {name=l56 lab=set}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -800 0 0 {name=Mout_p
 W=2
 L=0.15
 nf=1
@@ -508,7 +643,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -380 0 0 {name=Mout_n
+C {sky130_fd_pr/nfet_01v8.sym} 3540 -440 0 0 {name=Mout_n
 W=1
 L=0.15
 nf=1
@@ -521,121 +656,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps nrd=@nrd nrs=@nrs sa=@sa sb=@sb sd=@sd"}
-T {output inverter
-drives the logic} 2180 -300 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} -730 -490 0 1 {name=l7 lab=clock_n}
-C {devices/lab_pin.sym} -790 -540 0 0 {name=l8 lab=CLK}
-C {devices/lab_pin.sym} -730 -590 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} -640 -540 0 1 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} -730 -430 0 1 {name=l11 lab=clock_n}
-C {devices/lab_pin.sym} -790 -380 0 0 {name=l12 lab=CLK}
-C {devices/lab_pin.sym} -730 -330 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} -640 -380 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} -450 -490 0 1 {name=l15 lab=clock}
-C {devices/lab_pin.sym} -510 -540 0 0 {name=l16 lab=clock_n}
-C {devices/lab_pin.sym} -450 -590 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} -360 -540 0 1 {name=l18 lab=VDD}
-C {devices/lab_pin.sym} -450 -430 0 1 {name=l19 lab=clock}
-C {devices/lab_pin.sym} -510 -380 0 0 {name=l20 lab=clock_n}
-C {devices/lab_pin.sym} -450 -330 0 1 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} -360 -380 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 20 -650 0 1 {name=l23 lab=latch_p}
-C {devices/lab_pin.sym} -40 -700 0 0 {name=l24 lab=clock}
-C {devices/lab_pin.sym} 20 -750 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} 110 -700 0 1 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 290 -650 0 1 {name=l27 lab=latch_p}
-C {devices/lab_pin.sym} 230 -700 0 0 {name=l28 lab=latch_n}
-C {devices/lab_pin.sym} 290 -750 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 380 -700 0 1 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 580 -650 0 0 {name=l31 lab=latch_n}
-C {devices/lab_pin.sym} 640 -700 0 1 {name=l32 lab=latch_p}
-C {devices/lab_pin.sym} 580 -750 0 0 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 490 -700 0 0 {name=l34 lab=VDD}
-C {devices/lab_pin.sym} 850 -650 0 0 {name=l35 lab=latch_n}
-C {devices/lab_pin.sym} 910 -700 0 1 {name=l36 lab=clock}
-C {devices/lab_pin.sym} 850 -750 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 760 -700 0 0 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 20 -490 0 1 {name=l39 lab=drain_p}
-C {devices/lab_pin.sym} -40 -540 0 0 {name=l40 lab=clock}
-C {devices/lab_pin.sym} 20 -590 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 110 -540 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 290 -590 0 1 {name=l43 lab=latch_p}
-C {devices/lab_pin.sym} 230 -540 0 0 {name=l44 lab=latch_n}
-C {devices/lab_pin.sym} 290 -490 0 1 {name=l45 lab=drain_p}
-C {devices/lab_pin.sym} 380 -540 0 1 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 580 -590 0 0 {name=l47 lab=latch_n}
-C {devices/lab_pin.sym} 640 -540 0 1 {name=l48 lab=latch_p}
-C {devices/lab_pin.sym} 580 -490 0 0 {name=l49 lab=drain_n}
-C {devices/lab_pin.sym} 490 -540 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 850 -490 0 0 {name=l51 lab=drain_n}
-C {devices/lab_pin.sym} 910 -540 0 1 {name=l52 lab=clock}
-C {devices/lab_pin.sym} 850 -590 0 0 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 760 -540 0 0 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 290 -430 0 1 {name=l55 lab=drain_p}
-C {devices/lab_pin.sym} 230 -380 0 0 {name=l56 lab=INP}
-C {devices/lab_pin.sym} 290 -330 0 1 {name=l57 lab=tail}
-C {devices/lab_pin.sym} 380 -380 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 580 -430 0 0 {name=l59 lab=drain_n}
-C {devices/lab_pin.sym} 640 -380 0 1 {name=l60 lab=INN}
-C {devices/lab_pin.sym} 580 -330 0 0 {name=l61 lab=tail}
-C {devices/lab_pin.sym} 490 -380 0 0 {name=l62 lab=VSS}
-C {devices/lab_pin.sym} 455 -270 0 1 {name=l63 lab=tail}
-C {devices/lab_pin.sym} 395 -220 0 0 {name=l64 lab=clock}
-C {devices/lab_pin.sym} 455 -170 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 545 -220 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 1220 -650 0 1 {name=l67 lab=set}
-C {devices/lab_pin.sym} 1160 -700 0 0 {name=l68 lab=latch_p}
-C {devices/lab_pin.sym} 1220 -750 0 1 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 1310 -700 0 1 {name=l70 lab=VDD}
-C {devices/lab_pin.sym} 1220 -590 0 1 {name=l71 lab=set}
-C {devices/lab_pin.sym} 1160 -540 0 0 {name=l72 lab=latch_p}
-C {devices/lab_pin.sym} 1220 -490 0 1 {name=l73 lab=VSS}
-C {devices/lab_pin.sym} 1310 -540 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l75 lab=reset}
-C {devices/lab_pin.sym} 1160 -380 0 0 {name=l76 lab=latch_n}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 1310 -380 0 1 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l79 lab=reset}
-C {devices/lab_pin.sym} 1160 -220 0 0 {name=l80 lab=latch_n}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 1310 -220 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 1570 -650 0 1 {name=l83 lab=hold_stack}
-C {devices/lab_pin.sym} 1510 -700 0 0 {name=l84 lab=reset}
-C {devices/lab_pin.sym} 1570 -750 0 1 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 1660 -700 0 1 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 1570 -490 0 1 {name=l87 lab=hold}
-C {devices/lab_pin.sym} 1510 -540 0 0 {name=l88 lab=hold_n}
-C {devices/lab_pin.sym} 1570 -590 0 1 {name=l89 lab=hold_stack}
-C {devices/lab_pin.sym} 1660 -540 0 1 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 1570 -430 0 1 {name=l91 lab=hold}
-C {devices/lab_pin.sym} 1510 -380 0 0 {name=l92 lab=reset}
-C {devices/lab_pin.sym} 1570 -330 0 1 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 1660 -380 0 1 {name=l94 lab=VSS}
-C {devices/lab_pin.sym} 1570 -270 0 1 {name=l95 lab=hold}
-C {devices/lab_pin.sym} 1510 -220 0 0 {name=l96 lab=hold_n}
-C {devices/lab_pin.sym} 1570 -170 0 1 {name=l97 lab=VSS}
-C {devices/lab_pin.sym} 1660 -220 0 1 {name=l98 lab=VSS}
-C {devices/lab_pin.sym} 1890 -650 0 1 {name=l99 lab=hold_n_stack}
-C {devices/lab_pin.sym} 1830 -700 0 0 {name=l100 lab=set}
-C {devices/lab_pin.sym} 1890 -750 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 1980 -700 0 1 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 1890 -490 0 1 {name=l103 lab=hold_n}
-C {devices/lab_pin.sym} 1830 -540 0 0 {name=l104 lab=hold}
-C {devices/lab_pin.sym} 1890 -590 0 1 {name=l105 lab=hold_n_stack}
-C {devices/lab_pin.sym} 1980 -540 0 1 {name=l106 lab=VDD}
-C {devices/lab_pin.sym} 1890 -430 0 1 {name=l107 lab=hold_n}
-C {devices/lab_pin.sym} 1830 -380 0 0 {name=l108 lab=set}
-C {devices/lab_pin.sym} 1890 -330 0 1 {name=l109 lab=VSS}
-C {devices/lab_pin.sym} 1980 -380 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 1890 -270 0 1 {name=l111 lab=hold_n}
-C {devices/lab_pin.sym} 1830 -220 0 0 {name=l112 lab=hold}
-C {devices/lab_pin.sym} 1890 -170 0 1 {name=l113 lab=VSS}
-C {devices/lab_pin.sym} 1980 -220 0 1 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 2220 -490 0 1 {name=l115 lab=OUT}
-C {devices/lab_pin.sym} 2160 -540 0 0 {name=l116 lab=hold_n}
-C {devices/lab_pin.sym} 2220 -590 0 1 {name=l117 lab=VDD}
-C {devices/lab_pin.sym} 2310 -540 0 1 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 2220 -430 0 1 {name=l119 lab=OUT}
-C {devices/lab_pin.sym} 2160 -380 0 0 {name=l120 lab=hold_n}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l121 lab=VSS}
-C {devices/lab_pin.sym} 2310 -380 0 1 {name=l122 lab=VSS}

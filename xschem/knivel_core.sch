@@ -1,46 +1,58 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {PORTS} 40 -900 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 60 -840 0 0 {name=p1 lab=RFG sim_pinnumber=1}
-C {devices/iopin.sym} 60 -810 0 0 {name=p2 lab=SRC sim_pinnumber=2}
-C {devices/iopin.sym} 60 -780 0 0 {name=p3 lab=OUT sim_pinnumber=3}
-C {devices/iopin.sym} 60 -750 0 0 {name=p4 lab=VDD sim_pinnumber=4}
-C {devices/iopin.sym} 60 -720 0 0 {name=p5 lab=VDDREP sim_pinnumber=5}
-C {devices/iopin.sym} 60 -690 0 0 {name=p6 lab=VSS sim_pinnumber=6}
-C {devices/ipin.sym} 60 -660 0 0 {name=p7 lab=B0 sim_pinnumber=7}
-C {devices/ipin.sym} 60 -630 0 0 {name=p8 lab=B1 sim_pinnumber=8}
-C {devices/ipin.sym} 60 -600 0 0 {name=p9 lab=B2 sim_pinnumber=9}
-C {devices/ipin.sym} 60 -570 0 0 {name=p10 lab=B3 sim_pinnumber=10}
-C {devices/ipin.sym} 60 -540 0 0 {name=p11 lab=B4 sim_pinnumber=11}
-C {devices/ipin.sym} 60 -510 0 0 {name=p12 lab=HALF sim_pinnumber=12}
-C {devices/iopin.sym} 60 -480 0 0 {name=p13 lab=VBIAS sim_pinnumber=13}
-C {devices/iopin.sym} 60 -450 0 0 {name=p14 lab=VCAS sim_pinnumber=14}
-C {devices/iopin.sym} 60 -420 0 0 {name=p15 lab=REP sim_pinnumber=15}
-C {lna_core.sym} 500 -700 0 0 {name=xcore}
-C {devices/lab_pin.sym} 650 -750 0 1 {name=l1 lab=RFG}
-C {devices/lab_pin.sym} 650 -730 0 1 {name=l2 lab=SRC}
-C {devices/lab_pin.sym} 650 -710 0 1 {name=l3 lab=OUT}
-C {devices/lab_pin.sym} 650 -690 0 1 {name=l4 lab=VBIAS}
-C {devices/lab_pin.sym} 650 -670 0 1 {name=l5 lab=VCAS}
-C {devices/lab_pin.sym} 650 -650 0 1 {name=l6 lab=VSS}
-C {replica.sym} 500 -450 0 0 {name=xreplica}
-C {devices/lab_pin.sym} 650 -490 0 1 {name=l7 lab=VDDREP}
-C {devices/lab_pin.sym} 650 -470 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 650 -450 0 1 {name=l9 lab=VBIAS}
-C {devices/lab_pin.sym} 650 -430 0 1 {name=l10 lab=VCAS}
-C {devices/lab_pin.sym} 650 -410 0 1 {name=l11 lab=REP}
-C {bias_dac.sym} 500 -200 0 0 {name=xdac}
-C {devices/lab_pin.sym} 650 -250 0 1 {name=l12 lab=VDD}
-C {devices/lab_pin.sym} 650 -230 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 650 -210 0 1 {name=l14 lab=VBIAS}
-C {devices/lab_pin.sym} 650 -190 0 1 {name=l15 lab=VCAS}
-C {devices/lab_pin.sym} 350 -250 0 0 {name=l16 lab=B0}
-C {devices/lab_pin.sym} 350 -230 0 0 {name=l17 lab=B1}
-C {devices/lab_pin.sym} 350 -210 0 0 {name=l18 lab=B2}
-C {devices/lab_pin.sym} 350 -190 0 0 {name=l19 lab=B3}
-C {devices/lab_pin.sym} 350 -170 0 0 {name=l20 lab=B4}
-C {devices/lab_pin.sym} 350 -150 0 0 {name=l21 lab=HALF}
+N 360 -580 360 -500 {}
+N 360 -580 800 -580 {}
+N 800 -580 1020 -580 {}
+N 1020 -580 1240 -580 {}
+N 1240 -580 1240 -480 {}
+N 800 -580 800 -480 {}
+N 1020 -620 1020 -580 {}
+N 360 -300 360 -220 {}
+N 360 -220 800 -220 {}
+N 800 -220 1020 -220 {}
+N 1020 -220 1240 -220 {}
+N 1240 -320 1240 -220 {}
+N 800 -320 800 -220 {}
+N 1020 -220 1020 -180 {}
+N 240 -660 240 -500 {}
+N 160 -660 240 -660 {}
+N 1360 -660 1360 -480 {}
+N 1360 -660 1440 -660 {}
+N 240 -300 240 -140 {}
+N 160 -140 240 -140 {}
+N 240 -140 1360 -140 {}
+N 1360 -320 1360 -140 {}
+N 880 -320 880 -270 {}
+N 590 -400 650 -400 {}
+N 950 -420 1010 -420 {}
+N 950 -380 1010 -380 {}
+N 1450 -400 1500 -400 {}
+N 100 -450 150 -450 {}
+N 100 -430 150 -430 {}
+N 100 -410 150 -410 {}
+N 100 -390 150 -390 {}
+N 100 -370 150 -370 {}
+N 100 -350 150 -350 {}
+C {devices/iopin.sym} 590 -400 0 1 {name=p1 lab=RFG sim_pinnumber=1}
+C {devices/iopin.sym} 1010 -380 0 0 {name=p2 lab=SRC sim_pinnumber=2}
+C {devices/iopin.sym} 1010 -420 0 0 {name=p3 lab=OUT sim_pinnumber=3}
+C {devices/iopin.sym} 160 -660 0 1 {name=p4 lab=VDD sim_pinnumber=4}
+C {devices/iopin.sym} 1440 -660 0 0 {name=p5 lab=VDDREP sim_pinnumber=5}
+C {devices/iopin.sym} 160 -140 0 1 {name=p6 lab=VSS sim_pinnumber=6}
+C {devices/ipin.sym} 100 -450 0 0 {name=p7 lab=B0 sim_pinnumber=7}
+C {devices/ipin.sym} 100 -430 0 0 {name=p8 lab=B1 sim_pinnumber=8}
+C {devices/ipin.sym} 100 -410 0 0 {name=p9 lab=B2 sim_pinnumber=9}
+C {devices/ipin.sym} 100 -390 0 0 {name=p10 lab=B3 sim_pinnumber=10}
+C {devices/ipin.sym} 100 -370 0 0 {name=p11 lab=B4 sim_pinnumber=11}
+C {devices/ipin.sym} 100 -350 0 0 {name=p12 lab=HALF sim_pinnumber=12}
+C {devices/iopin.sym} 1020 -620 0 0 {name=p13 lab=VBIAS sim_pinnumber=13}
+C {devices/iopin.sym} 1020 -180 0 0 {name=p14 lab=VCAS sim_pinnumber=14}
+C {devices/iopin.sym} 1500 -400 0 0 {name=p15 lab=REP sim_pinnumber=15}
+C {bias_dac.sym} 300 -400 0 0 {name=xdac}
+C {lna_core.sym} 800 -400 0 0 {name=xcore}
+C {replica.sym} 1300 -400 0 0 {name=xreplica}
+C {devices/lab_pin.sym} 880 -270 0 1 {name=l3 lab=VSS}

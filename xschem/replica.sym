@@ -3,21 +3,21 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-T {@symname} -49.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -62 0 0 0.2 0.2 {}
-P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=VDD dir=inout sim_pinnumber=1}
-L 7 130 -40 150 -40 {}
-T {VDD} 125 -44 0 1 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=VSS dir=inout sim_pinnumber=2}
-L 7 130 -20 150 -20 {}
-T {VSS} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VBIAS dir=inout sim_pinnumber=3}
-L 7 130 0 150 0 {}
-T {VBIAS} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VCAS dir=inout sim_pinnumber=4}
-L 7 130 20 150 20 {}
-T {VCAS} 125 16 0 1 0.2 0.2 {}
-B 5 147.5 37.5 152.5 42.5 {name=REP dir=inout sim_pinnumber=5}
-L 7 130 40 150 40 {}
-T {REP} 125 36 0 1 0.2 0.2 {}
+T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 57.5 -82.5 62.5 -77.5 {name=VDD dir=inout sim_pinnumber=1}
+L 7 60 -80 60 -60 {}
+T {VDD} 60 -56 0 0 0.2 0.2 {hcenter=true}
+B 5 57.5 77.5 62.5 82.5 {name=VSS dir=inout sim_pinnumber=2}
+L 7 60 80 60 60 {}
+T {VSS} 60 44 0 0 0.2 0.2 {hcenter=true}
+B 5 -62.5 -82.5 -57.5 -77.5 {name=VBIAS dir=inout sim_pinnumber=3}
+L 7 -60 -80 -60 -60 {}
+T {VBIAS} -60 -56 0 0 0.2 0.2 {hcenter=true}
+B 5 -62.5 77.5 -57.5 82.5 {name=VCAS dir=inout sim_pinnumber=4}
+L 7 -60 80 -60 60 {}
+T {VCAS} -60 44 0 0 0.2 0.2 {hcenter=true}
+B 5 147.5 -2.5 152.5 2.5 {name=REP dir=inout sim_pinnumber=5}
+L 7 150 0 130 0 {}
+T {REP} 125 -4 0 1 0.2 0.2 {}
