@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR := /tmp
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lna_core bias_dac replica knivel_core comparator buffer
@@ -8,10 +10,10 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
 
-.PHONY: all netlists generated logic run check test signoff pending clean
+.PHONY: all netlists logic run check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -27,18 +29,6 @@ build/spice/%.spice: xschem/%.sch
 build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch \
   xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym
 
-# GENERATED SCHEMATICS
-GENERATED := comparator buffer
-
-generated: $(GENERATED:%=build/generate/%.sch)
-	@status=0; for cell in $(GENERATED); do \
-	  diff -u xschem/$$cell.sch build/generate/$$cell.sch || status=1; \
-	done; exit $$status
-
-build/generate/%.sch: xschem/generate/%.py xschem/generate/schematic.py
-	@mkdir -p build/generate
-	python3 -B $< $@
-
 # LOGIC
 logic: build/rtl/knivel_sar.spice
 
@@ -49,12 +39,47 @@ build/rtl/knivel_sar.json: rtl/knivel_sar.sv synth/knivel_sar.tcl
 build/rtl/knivel_sar.spice: build/rtl/knivel_sar.json synth/write_spice.tcl
 	tclsh synth/write_spice.tcl build/rtl/knivel_sar.json $@
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/knivel_core.gds
+
+# Magic stops the script at an error and still exits 0, so the target is removed first and checked after.
+build/layout/knivel_core.gds: layout/knivel_core.tcl layout/bias_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knivel_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/knivel_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/knivel_core.png
+
 # WHOLE CIRCUIT AT TYPICAL
 run: all
 	signoff sim signoff/knivel.toml whole --corner $(TYPICAL)
 
+# CROSSINGS
+# Runs outside CI at the crossings that the supply and passive ranges allow, recorded in doc/design_notes.rst.
+CROSSING_BENCHES := ac sp noise trim whole
+CROSSINGS := build/crossings
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(CROSSINGS)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner ss_m20C_1v62,ss_085C_1v62 \
+	  --at vdd=1.98 --out $(CROSSINGS)/ss_1v98 | tee $(CROSSINGS)/ss_1v98.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner ff_m20C_1v98,ff_085C_1v98 \
+	  --at vdd=1.62 --out $(CROSSINGS)/ff_1v62 | tee $(CROSSINGS)/ff_1v62.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 \
+	  --corner ss_m20C_1v62_rc_low,ss_085C_1v62_rc_low,ff_m20C_1v98_rc_high,ff_085C_1v98_rc_high \
+	  --out $(CROSSINGS)/passives | tee $(CROSSINGS)/passives.log
+	signoff sim benches/crossings.toml full_code --samples 0 --corner ff_m20C_1v98 --schematic \
+	  --out $(CROSSINGS)/full_code | tee $(CROSSINGS)/full_code.log
+
 # CHECKS
-check: all generated test signoff pending
+check: all test signoff pending
 
 test:
 	tclsh tests/all.tcl

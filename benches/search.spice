@@ -1,22 +1,5 @@
-* Trim search: the sources that it steps, then one comparator decision a step
-
-* SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-vrepsense vdd vddrep 0
-vreference vdd vrefsource dc 0.5
-rreference vrefsource vref 1k
-
-* TRIM CODE SOURCES
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-vhalf half 0 0
-
-* COMPARATOR CLOCK
-vclock clocksource 0 pulse(0 {vdd} 50n 1n 1n 48n 100n)
-rclock clocksource cmpclk 50
+* Trim search: one comparator decision a step, stepping the trim code sources
+.include $ROOT/benches/sources.spice
 
 .control
 op

@@ -17,8 +17,8 @@ rclock clocksource clk 50
 vreset resetsource 0 pwl(0 0 0.32u 0 0.321u {vdd})
 rreset resetsource rst_n 50
 
-* TONE AT -36 DBM AVAILABLE, FROM 5.1 US
-vsource src_emf 0 dc 0 sin(0 10m 2.44g 5.1u)
+* TONE AT -36 DBM AVAILABLE, FROM 6.7 US
+vsource src_emf 0 dc 0 sin(0 10m 2.44g 6.7u)
 rsource src_emf port 50
 xinput port rfin board_input
 xdut vdd 0 vddrep rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
@@ -36,17 +36,19 @@ set wr_vecnames
 * The maximum step stays under the 1 ns clock edge, and trtol is tightened from 7 to 1,
 * because looser steps let the kit flops lose a bit of the search at ff.
 option trtol=1
-tran 10p 5.12u 0 1n
+tran 10p 6.72u 0 1n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let threshold = supply/2
 meas tran done_time when v(done)=$&threshold rise=1
 wrdata edges.txt v(clk) v(rst_n) v(done)
 
 * SETTLED STATE
-* DONE must come by 3.6 us, so that the settled window closes before the tone.
+* The window opens 2 us after DONE, because the search's trial codes leave the gate of M1 off its bias,
+* and Rbias with the board DC block lets it settle with a time constant of 0.55 us.
+* DONE must come by 3.6 us, so that the window closes before the tone.
 if done_time < 3.6u
-  let window_start = done_time + 0.5u
-  let window_stop = done_time + 1.5u
+  let window_start = done_time + 2u
+  let window_stop = done_time + 3u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
   meas tran core_average avg i(l.xdut.xanalog.xsource.l1) from=$&window_start to=$&window_stop
   meas tran replica_average avg i(vrepsense) from=$&window_start to=$&window_stop
@@ -68,8 +70,8 @@ end
 
 * TONE WINDOW
 linearize v(src_emf) v(rfout)
-let cut-tstart = 5.11u
-let cut-tstop = 5.12u
+let cut-tstart = 6.71u
+let cut-tstop = 6.72u
 cutout v(src_emf) v(rfout)
 wrdata tone.txt v(src_emf) v(rfout)
 .endc

@@ -13,8 +13,8 @@ about 1.8:1 over corners} -120 -480 0 0 0.2 0.2 {}
 T {1:1 copy of MREF} 420 -520 0 0 0.2 0.2 {}
 T {14 fingers against 2 for a unit, so the unit
 is 1/7 of the reference. That puts ss at
--20 C and 1.62 V near code 26, and ff at
-85 C and 1.98 V near code 7} 420 -765 0 0 0.2 0.2 {}
+-20 C and 1.62 V near code 21, and ff at
+85 C and 1.98 V near code 5} 420 -765 0 0 0.2 0.2 {}
 T {CURRENT ARRAY AND LEG SWITCHES} 700 -1060 0 0 0.4 0.4 {}
 T {18 base units, always on} 825 -880 0 0 0.2 0.2 {}
 T {one unit, two 1 um fingers} 1305 -880 0 0 0.2 0.2 {}
@@ -28,19 +28,15 @@ minimum size} 735 -700 0 0 0.2 0.2 {}
 T {switches at minimum length,
 a few mV across them at 8 units} 3605 -665 0 0 0.2 0.2 {}
 T {MIRROR DIODE} 3800 -320 0 0 0.4 0.4 {}
-T {2 of the 48 fingers of M1, so the core
-runs at 24 times the DAC current} 4025 -445 0 0 0.2 0.2 {}
+T {two fingers of M1 size, drawn as an island
+of two, whose stress sets the core near
+28 times the DAC current} 4025 -445 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 4220 -1060 0 0 0.4 0.4 {}
 T {8 units, saturates near VDD at 1.62 V,
 which leaves M2r more room} 4445 -880 0 0 0.2 0.2 {}
 T {copy of M2 at lower density} 4445 -640 0 0 0.2 0.2 {}
 T {copy of M1 at lower density, M1 drain
-sits 0.25 to 0.4 V under VBIAS} 4445 -520 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 4860 -1060 0 0 0.4 0.4 {}
-T {to core, replica
-and buffer} 4960 -900 0 0 0.2 0.2 {}
-T {across the
-unit array} 4960 -740 0 0 0.2 0.2 {}
+sits 0.3 to 0.45 V under VBIAS} 4445 -520 0 0 0.2 0.2 {}
 N 200 -830 200 -810 {}
 N 200 -750 200 -730 {}
 N 120 -780 180 -780 {}
@@ -298,10 +294,6 @@ N 3440 -790 4180 -790 {}
 N 4180 -790 4280 -790 {}
 N 560 -815 560 -790 {}
 N 4180 -815 4180 -790 {}
-N 4880 -930 4880 -910 {}
-N 4880 -850 4880 -830 {}
-N 4880 -770 4880 -750 {}
-N 4880 -690 4880 -670 {}
 C {devices/iopin.sym} 100 -960 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 100 -380 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 920 -640 0 0 {name=p3 lab=B0 sim_pinnumber=3}
@@ -361,15 +353,9 @@ C {devices/lab_pin.sym} 1490 -540 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1010 -590 0 0 {name=MINVN[0] L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1030 -740 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 1030 -540 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -430 0 0 {name=MDIODE L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -430 0 0 {name=MDIODE L=0.3 W=6 nf=2 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4320 -860 0 0 {name=MCASFEED L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 -620 0 0 {name=MCASTOP L=0.25 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.25 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 -620 0 0 {name=MCASTOP L=0.3 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -815 0 1 {name=l70 lab=PGATE}
 C {devices/lab_pin.sym} 4180 -815 0 1 {name=l71 lab=PGATE}
-C {devices/capa.sym} 4880 -880 0 0 {name=CWVBIAS value=20f}
-C {devices/lab_pin.sym} 4880 -930 0 1 {name=l74 lab=VBIAS}
-C {devices/lab_pin.sym} 4880 -830 0 1 {name=l75 lab=VSS}
-C {devices/capa.sym} 4880 -720 0 0 {name=CWPGATE value=20f}
-C {devices/lab_pin.sym} 4880 -770 0 1 {name=l78 lab=PGATE}
-C {devices/lab_pin.sym} 4880 -670 0 1 {name=l79 lab=VSS}

@@ -7,16 +7,11 @@ E {}
 T {CASCODE} 300 -800 0 0 0.4 0.4 {}
 T {same L and 3 um fingers as M1,
 so M2r copies it at 1/8} 570 -620 0 0 0.2 0.2 {}
-T {36 um2 of gate gives gm/Id near 8 at 4 mA,
-Vgs under 0.95 V, and Cgs near 200 fF,
-which with the pad sets the input Q near 3} 570 -470 0 0 0.2 0.2 {}
+T {43 um2 of gate at L = 0.3 gives gm/Id near 7
+at 4 mA and Vgs near 0.93 V, and Cgs near
+240 fF with the pad sets the input Q near 2.3} 570 -470 0 0 0.2 0.2 {}
 T {50 kOhm keeps its noise current
 small against the source} 120 -420 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 860 -800 0 0 0.4 0.4 {}
-T {output wire to
-coil and buffer} 960 -700 0 0 0.2 0.2 {}
-T {gate wire
-from pad} 960 -560 0 0 0.2 0.2 {}
 N 420 -570 420 -520 {}
 N 420 -520 420 -470 {}
 N 420 -700 420 -630 {}
@@ -33,10 +28,6 @@ N 180 -540 220 -540 {}
 N 180 -470 200 -470 {}
 N 120 -440 220 -440 {}
 N 220 -440 380 -440 {}
-N 880 -730 880 -710 {}
-N 880 -650 880 -630 {}
-N 880 -590 880 -570 {}
-N 880 -510 880 -490 {}
 C {devices/iopin.sym} 120 -440 0 1 {name=p1 lab=RFG sim_pinnumber=1}
 C {devices/iopin.sym} 450 -340 0 0 {name=p2 lab=SRC sim_pinnumber=2}
 C {devices/iopin.sym} 460 -700 0 0 {name=p3 lab=OUT sim_pinnumber=3}
@@ -44,7 +35,7 @@ C {devices/iopin.sym} 180 -540 0 1 {name=p4 lab=VBIAS sim_pinnumber=4}
 C {devices/iopin.sym} 300 -600 0 1 {name=p5 lab=VCAS sim_pinnumber=5}
 C {devices/iopin.sym} 540 -380 0 0 {name=p6 lab=VSS sim_pinnumber=6}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=M2[7:0]
-L=0.25
+L=0.3
 W=18
 nf=6
 mult=1
@@ -58,7 +49,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -440 0 0 {name=M1[7:0]
-L=0.25
+L=0.3
 W=18
 nf=6
 mult=1
@@ -78,9 +69,3 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 -470 0 0 {name=l7 lab=VSS}
-C {devices/capa.sym} 880 -680 0 0 {name=CWOUT value=10f}
-C {devices/lab_pin.sym} 880 -730 0 1 {name=l11 lab=OUT}
-C {devices/lab_pin.sym} 880 -630 0 1 {name=l12 lab=VSS}
-C {devices/capa.sym} 880 -540 0 0 {name=CWRFG value=10f}
-C {devices/lab_pin.sym} 880 -590 0 1 {name=l15 lab=RFG}
-C {devices/lab_pin.sym} 880 -490 0 1 {name=l16 lab=VSS}

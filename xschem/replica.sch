@@ -10,12 +10,12 @@ DAC reference, so their spread and
 temperature coefficient cancel} 550 -795 0 0 0.2 0.2 {}
 T {REPLICA PAIR} 40 -660 0 0 0.4 0.4 {}
 T {6 of the 48 fingers of M2} 550 -655 0 0 0.2 0.2 {}
-T {6 of the 48 fingers of M1,
-4.5 um2 for a ratio sigma near 1.3%} 550 -515 0 0 0.2 0.2 {}
+T {6 of the 48 fingers of M1, 5.4 um2
+at L = 0.3 for a ratio sigma near 1.2%} 550 -515 0 0 0.2 0.2 {}
 T {SOURCE RESISTOR} 40 -420 0 0 0.4 0.4 {}
-T {ten in parallel give 10 Ohm, 8 times
-the DC resistance of Ls, so M1r sees
-the same source drop as M1} 550 -400 0 0 0.2 0.2 {}
+T {nine in parallel give 11.3 Ohm at tt,
+8% under 8 times the DC resistance of Ls,
+which centres the ratio over resistor corners} 550 -400 0 0 0.2 0.2 {}
 N 400 -830 400 -790 {}
 N 340 -830 400 -830 {}
 N 340 -760 380 -760 {}
@@ -48,10 +48,10 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 340 -760 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -640 0 0 {name=M2R L=0.25 W=18 nf=6 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -500 0 0 {name=M1R L=0.25 W=18 nf=6 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 400 -380 0 0 {name=RSOURCE[9:0]
-L=0.5
+C {sky130_fd_pr/nfet_01v8.sym} 380 -640 0 0 {name=M2R L=0.3 W=18 nf=6 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -500 0 0 {name=M1R L=0.3 W=18 nf=6 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 -380 0 0 {name=RSOURCE[8:0]
+L=0.51
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}

@@ -1,0 +1,24 @@
+* Knivel drawn core alone: core to replica current ratio at a fixed code
+.include $ROOT/spice/coil.spice
+
+* SUPPLY AND CODE 16 WITH HALF
+vdd vdd 0 {vdd}
+vrepsense vdd vddrep 0
+vb4 b4 0 {vdd}
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vhalf half 0 {vdd}
+
+* CORE WITH ITS COILS
+xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep knivel_core
+xsource src 0 coil inductance=1n quality=10 resonance=25g
+xload vdd out coil inductance=2n quality=10 resonance=15g
+
+.control
+op
+let core_ratio = i(l.xsource.l1)/i(vrepsense)
+echo "core_ratio = $&core_ratio"
+.endc
+.end

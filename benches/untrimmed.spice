@@ -1,0 +1,37 @@
+* Knivel core current with the trim code held, against 8 Vref/Rrep
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/knivel_analog.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
+
+* DEVICE UNDER TEST
+xinput 0 rfin board_input
+xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout mixer_input
+
+.control
+op
+let supply = v(vdd)
+
+* HELD CODE
+* The code is the one that the search picks at tt, 1.62 V, without mismatch, and HALF is on as after DONE.
+let held_code = 21
+alter vb4 dc = $&supply
+alter vb3 dc = 0
+alter vb2 dc = $&supply
+alter vb1 dc = 0
+alter vb0 dc = $&supply
+alter vhalf dc = $&supply
+echo "code = $&held_code"
+
+* CURRENT ERROR
+op
+let vref_drop = v(vdd) - v(vref)
+let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
+let core = i(l.xdut.xsource.l1)
+let untrimmed_error_pct = 100*(core/(8*vref_drop/rrep) - 1)
+let core_ma = 1000*core
+echo "core_ma = $&core_ma"
+echo "untrimmed_error_pct = $&untrimmed_error_pct"
+.endc
+.end

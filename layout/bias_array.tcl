@@ -1,0 +1,261 @@
+proc bias_array {} {
+    set cell knivel_core_bias
+    set savesnap [snap]
+    snap internal
+
+    set paint {{layer x0 y0 x1 y1} {
+        box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+        paint $layer
+    }}
+
+    # DEVICE MASTERS
+    # Gate contacts are drawn without metal so that drain straps can pass beside them.
+    # Terminal offsets and spans are where the kit procedures draw them, in um from the device origin.
+    set kinds {
+        unit     pfet {w 1 l 1 nf 1 topc 1 botc 0}
+                      {terms {D -0.645 S 0.645} gates {0} sd {-0.68 0.32} pc {0.555 0.725}}
+        switch   pfet {w 1 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
+                      {terms {D -0.475 S 0.475} gates {0} sd {-0.32 0.68} pc {-0.725 -0.555}}
+        inverter nfet {w 0.5 l 0.15 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
+                      {terms {D -0.475 S 0.475} gates {0} sd {-0.405 0.095} pc {0.285 0.455}}
+        mirror   nfet {w 5 l 1 nf 2 topc 1 botc 0}
+                      {terms {D -1.29 S 0 D 1.29} gates {-0.645 0.645} sd {-2.655 2.345} pc {2.535 2.705}}
+        cascode  nfet {w 3 l 0.3 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
+                      {terms {D -0.55 S 0.55} gates {0} sd {-1.655 1.345} pc {1.535 1.705}}
+    }
+    set shape [dict create]
+    foreach {kind type params geometry} $kinds {
+        load ${cell}_$kind
+        set device sky130_fd_pr__${type}_01v8
+        sky130::${device}_draw [dict merge [sky130::${device}_defaults] {guard 0 viagate 0} $params]
+        dict set shape $kind $geometry
+    }
+
+    load $cell
+    select top cell
+    erase *
+    erase labels
+    select clear
+
+    # FLOORPLAN
+    set pitch_x 1.9
+    set pitch_y 3.9
+    set track 0.44
+    set x0 1.85
+    set y0 6.865
+    set columns 21
+    set left [expr {$x0 - 1.55}]
+    set right [expr {$x0 + ($columns - 1) * $pitch_x + 1.55}]
+    set column {{j} {upvar x0 x0 pitch_x pitch_x; expr {$x0 + $j * $pitch_x}}}
+
+    # Unit map, top row first. Every binary leg, the base, the diode and the cascode feed
+    # sit in point-symmetric pairs about the half leg H at the centre, inside a ring of dummies X.
+    set map {
+        XXXXXXXXXXXXXXXXXXXXX
+        XX4432DBBBD42CBDBBBXX
+        X4BBB40CCB243B4C4D2BX
+        XC34B44BBC4344DB4143X
+        XDCC3331DBHBD1333CCDX
+        X3414BD4434CBB44B43CX
+        XB2D4C4B342BCC04BBB4X
+        XXBBBDBC24DBBBD2344XX
+        XXXXXXXXXXXXXXXXXXXXX
+    }
+    set drain {0 LEG[0] 1 LEG[1] 2 LEG[2] 3 LEG[3] 4 LEG[4] H LEG[5] B VBIAS D PGATE C VCAS X VDD}
+    set bus [dict create]
+    foreach k {0 1 2 3 4 5} input {B0 B1 B2 B3 B4 HALF} {
+        dict set bus LEG\[$k\] [expr {[apply $column [expr {3 * $k + 2}]] + 0.475}]
+        dict set bus $input [apply $column [expr {3 * $k + 1}]]
+    }
+    dict set bus VBIAS [expr {[apply $column 8] - 0.475}]
+    dict set bus PGATE [apply $column 10]
+    dict set bus VCAS [apply $column 13]
+    dict set bus NREF [apply $column 3]
+    dict set bus VSS [expr {[apply $column 19] + 0.95}]
+    dict set bus VDD [expr {[apply $column 0] + 0.95}]
+
+    # ROWS
+    # Each row lists y, the side of its channel, its supply, its rail, its channel and its devices.
+    set rows {}
+    set channels [dict create]
+    set rows_in_map [llength $map]
+    for {set i 0} {$i < $rows_in_map} {incr i} {
+        set y [expr {$y0 + $i * $pitch_y}]
+        set line [lindex $map [expr {$rows_in_map - 1 - $i}]]
+        set devices {}
+        for {set j 0} {$j < $columns} {incr j} {
+            set net [dict get $drain [string index $line $j]]
+            set gate [expr {$net eq "VDD" ? "VDD" : "PGATE"}]
+            lappend devices [list unit [apply $column $j] [list D $net G $gate S VDD]]
+        }
+        set tracks {}
+        for {set k 0} {$k < 7} {incr k} {lappend tracks [expr {$y - 0.48 + $k * $track}]}
+        dict set channels row$i $tracks
+        lappend rows [list $y 1 VDD [expr {$y - 1.42}] row$i $devices]
+    }
+    set rail_top [expr {$y0 + $rows_in_map * $pitch_y - 1.42}]
+
+    # switch and inverter rows
+    # The switch row hangs from the array's lowest rail, and both rows share one channel.
+    set y_switch [expr {$y0 - 2.40}]
+    set y_inverter [expr {$y_switch - 2.72}]
+    set channel {}
+    for {set k 0} {$k < 3} {incr k} {lappend channel [expr {$y_switch - 1.055 - $k * $track}]}
+    set switches {}
+    set inverters {}
+    foreach k {0 1 2 3 4 5} input {B0 B1 B2 B3 B4 HALF} {
+        set x [apply $column [expr {3 * $k + 1}]]
+        lappend switches [list switch $x [list D OFF\[$k\] G $input S VDD]]
+        lappend switches [list switch [expr {$x + $pitch_x}] [list D VBIAS G OFF\[$k\] S LEG\[$k\]]]
+        lappend inverters [list inverter $x [list D OFF\[$k\] G $input S VSS]]
+    }
+    dict set channels switch $channel
+    lappend rows [list $y_switch -1 VDD [expr {$y0 - 1.42}] switch $switches]
+    lappend rows [list $y_inverter 1 VSS [expr {$y_inverter - 1.145}] switch $inverters]
+
+    # mirror and cascode row
+    set rail_mirror [expr {$rail_top + 1.44}]
+    set y_mirror [expr {$rail_mirror + 3.395}]
+    set tracks {}
+    for {set k 0} {$k < 4} {incr k} {lappend tracks [expr {$y_mirror + 3.035 + $k * $track}]}
+    set devices [list \
+        [list mirror [apply $column 3] {D NREF G NREF S VSS}] \
+        [list mirror [expr {[apply $column 3] + 3.4}] {D PGATE G NREF S VSS}]]
+    foreach k {0 1 2 3} {
+        lappend devices [list cascode [expr {[apply $column 10] + 1.0 + $k * $pitch_x}] {D VCAS G VCAS S STACK}]
+    }
+    foreach k {0 1} {
+        lappend devices [list cascode [expr {[apply $column 15] + 1.0 + $k * $pitch_x}] {D STACK G STACK S VSS}]
+    }
+    dict set channels mirror $tracks
+    lappend rows [list $y_mirror 1 VSS $rail_mirror mirror $devices]
+    set top [expr {[lindex $tracks end] + 0.76}]
+    set bottom [expr {$y_inverter - 1.745}]
+
+    # DEVICES AND STRAPS
+    set wires [dict create]
+    foreach row $rows {
+        lassign $row y side supply rail channel devices
+        foreach device $devices {
+            lassign $device kind x nets
+            set geometry [dict get $shape $kind]
+            set instance [getcell ${cell}_$kind child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
+            flatten -doinplace $instance
+            set stubs {}
+            foreach {role offset} [dict get $geometry terms] {
+                lassign [dict get $geometry sd] low high
+                lappend stubs [dict get $nets $role] [expr {$x + $offset}] 0.13 [expr {$y + $low}] [expr {$y + $high}]
+            }
+            lassign [dict get $geometry pc] low high
+            foreach offset [dict get $geometry gates] {
+                set gx [expr {$x + $offset}]
+                apply $paint mcon [expr {$gx - 0.085}] [expr {$y + $low}] [expr {$gx + 0.085}] [expr {$y + $high}]
+                lappend stubs [dict get $nets G] $gx 0.145 [expr {$y + $low - 0.03}] [expr {$y + $high + 0.03}]
+            }
+            foreach {net sx half low high} $stubs {
+                if {$net eq $supply} {
+                    if {$side > 0} {set low [expr {$rail + 0.2}]} else {set high [expr {$rail + 0.2}]}
+                    apply $paint m1 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
+                } else {
+                    dict update wires $channel found {dict lappend found $net [list $sx $half $low $high]}
+                }
+            }
+        }
+    }
+
+    # channel tracks
+    set reach [dict create]
+    dict for {channel tracks} $channels {
+        if {![dict exists $wires $channel]} continue
+        set nets [dict get $wires $channel]
+        set spans {}
+        dict for {net list} $nets {
+            set xs {}
+            foreach pin $list {lappend xs [lindex $pin 0]}
+            if {[dict exists $bus $net]} {lappend xs [dict get $bus $net]}
+            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        }
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net start end
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] > $start - 0.3} {incr slot}
+            if {$slot >= [llength $tracks]} {error "bias_array: no track left for $net in $channel"}
+            if {$slot == [llength $ends]} {lappend ends $end} else {lset ends $slot $end}
+            set ty [lindex $tracks $slot]
+            apply $paint m2 $start [expr {$ty - 0.14}] $end [expr {$ty + 0.14}]
+            foreach pin [dict get $nets $net] {
+                lassign $pin sx half low high
+                apply $paint m1 [expr {$sx - $half}] [expr {min($low, $ty - 0.16)}] [expr {$sx + $half}] [expr {max($high, $ty + 0.16)}]
+                apply $paint via1 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+            }
+            if {[dict exists $bus $net]} {
+                set bx [dict get $bus $net]
+                apply $paint via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
+                dict lappend reach $net $ty
+            }
+        }
+    }
+
+    # RAILS AND WELL
+    set rails {}
+    for {set i 0} {$i <= $rows_in_map} {incr i} {lappend rails VDD [expr {$y0 + $i * $pitch_y - 1.42}]}
+    lappend rails VSS $rail_mirror VSS [expr {$y_inverter - 1.145}]
+    foreach {net r} $rails {
+        set tap [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
+        apply $paint m1 $left $r $right [expr {$r + 0.44}]
+        apply $paint $tap [expr {$left + 0.15}] [expr {$r + 0.03}] [expr {$right - 0.15}] [expr {$r + 0.41}]
+        apply $paint ${tap}cont [expr {$left + 0.35}] [expr {$r + 0.135}] [expr {$right - 0.35}] [expr {$r + 0.305}]
+        apply $paint locali [expr {$left + 0.25}] [expr {$r + 0.135}] [expr {$right - 0.25}] [expr {$r + 0.305}]
+        apply $paint mcon [expr {$left + 0.35}] [expr {$r + 0.135}] [expr {$right - 0.35}] [expr {$r + 0.305}]
+    }
+    apply $paint m1 $left [expr {$y0 - 1.42}] [expr {$left + 0.44}] [expr {$rail_top + 0.44}]
+    apply $paint m1 [expr {$right - 0.44}] [expr {$y0 - 1.42}] $right [expr {$rail_top + 0.44}]
+    apply $paint nwell [expr {$left - 0.3}] [expr {$y_switch - 0.82}] [expr {$right + 0.3}] [expr {$rail_top + 0.74}]
+
+    # supply vias
+    foreach {net r} [list VDD $rail_top VSS $rail_mirror VSS [expr {$y_inverter - 1.145}]] {
+        set bx [dict get $bus $net]
+        set ty [expr {$r + 0.22}]
+        apply $paint m2 [expr {$bx - 0.185}] [expr {$ty - 0.14}] [expr {$bx + 0.185}] [expr {$ty + 0.14}]
+        apply $paint via1 [expr {$bx - 0.13}] [expr {$ty - 0.13}] [expr {$bx + 0.13}] [expr {$ty + 0.13}]
+        apply $paint via2 [expr {$bx - 0.14}] [expr {$ty - 0.14}] [expr {$bx + 0.14}] [expr {$ty + 0.14}]
+        dict lappend reach $net $ty
+    }
+
+    # BUSES AND PINS
+    set ports {VDD top VSS top B0 bottom B1 bottom B2 bottom B3 bottom B4 bottom HALF bottom
+               VBIAS top VCAS top NREF top}
+    foreach net {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF} {dict lappend reach $net [dict get $ports $net]}
+    dict for {net list} $reach {
+        set ys {}
+        foreach y $list {
+            switch -- $y {
+                top {lappend ys [expr {$top - 0.2}]}
+                bottom {lappend ys [expr {$bottom + 0.2}]}
+                default {lappend ys $y}
+            }
+        }
+        set bx [dict get $bus $net]
+        set half [expr {$net eq "VDD" || $net eq "VSS" ? 0.4 : 0.2}]
+        apply $paint m3 [expr {$bx - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$bx + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    set index 0
+    foreach {net edge} $ports {
+        set bx [dict get $bus $net]
+        if {$edge eq "top"} {set span [list [expr {$top - 0.4}] $top]} else {set span [list $bottom [expr {$bottom + 0.4}]]}
+        box values [format %.3fum [expr {$bx - 0.2}]] [format %.3fum [lindex $span 0]] \
+            [format %.3fum [expr {$bx + 0.2}]] [format %.3fum [lindex $span 1]]
+        label $net [expr {$edge eq "top" ? "n" : "s"}] metal3
+        port make [incr index]
+        port $net class inout
+        if {$net eq "VDD"} {port $net use power} elseif {$net eq "VSS"} {port $net use ground} else {port $net use signal}
+    }
+
+    foreach {kind type params geometry} $kinds {cellname delete ${cell}_$kind}
+    select top cell
+    save $cell
+    snap $savesnap
+    return $cell
+}
