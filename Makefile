@@ -66,17 +66,19 @@ CROSSING_BENCHES := ac sp noise trim whole
 CROSSINGS := build/crossings
 
 .PHONY: crossings
+# Every group runs even when one misses a row, because the record keeps failures too.
 crossings: all
-	@mkdir -p $(CROSSINGS)
+	@mkdir -p $(CROSSINGS); status=0; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner ss_m20C_1v62,ss_085C_1v62 \
-	  --at vdd=1.98 --out $(CROSSINGS)/ss_1v98 | tee $(CROSSINGS)/ss_1v98.log
+	  --at vdd=1.98 --out $(CROSSINGS)/ss_1v98 | tee $(CROSSINGS)/ss_1v98.log || status=1; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner ff_m20C_1v98,ff_085C_1v98 \
-	  --at vdd=1.62 --out $(CROSSINGS)/ff_1v62 | tee $(CROSSINGS)/ff_1v62.log
+	  --at vdd=1.62 --out $(CROSSINGS)/ff_1v62 | tee $(CROSSINGS)/ff_1v62.log || status=1; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 	  --corner ss_m20C_1v62_rc_low,ss_085C_1v62_rc_low,ff_m20C_1v98_rc_high,ff_085C_1v98_rc_high \
-	  --out $(CROSSINGS)/passives | tee $(CROSSINGS)/passives.log
+	  --out $(CROSSINGS)/passives | tee $(CROSSINGS)/passives.log || status=1; \
 	signoff sim benches/crossings.toml full_code --samples 0 --corner ff_m20C_1v98 --schematic \
-	  --out $(CROSSINGS)/full_code | tee $(CROSSINGS)/full_code.log
+	  --out $(CROSSINGS)/full_code | tee $(CROSSINGS)/full_code.log || status=1; \
+	exit $$status
 
 # CHECKS
 check: all test signoff pending

@@ -3,8 +3,8 @@
 * RF input: board DC block, off-chip Lg with a Q of 30, bare-pad estimate
 .subckt board_input PORT RFIN
 cblock PORT LGIN 10p
-llg LGIN LGLOSS 11.7n
-rlg LGLOSS RFIN {6.283185307*2.44e9*11.7n/30}
+llg LGIN LGLOSS 10.8n
+rlg LGLOSS RFIN {6.283185307*2.44e9*10.8n/30}
 cpad RFIN 0 50f
 .ends board_input
 

@@ -15,12 +15,12 @@ let supply = v(vdd)
 
 * HELD CODE
 * The code is the one that the search picks at tt, 1.62 V, without mismatch, and HALF is on as after DONE.
-let held_code = 21
+let held_code = 22
 alter vb4 dc = $&supply
 alter vb3 dc = 0
 alter vb2 dc = $&supply
-alter vb1 dc = 0
-alter vb0 dc = $&supply
+alter vb1 dc = $&supply
+alter vb0 dc = 0
 alter vhalf dc = $&supply
 echo "code = $&held_code"
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure that we met while building the first cut, with its cause and fix. Figures come from the schematic, simulated in ngspice 45 with the kit's models, unless a note says otherwise.
+These notes keep each design failure that we met, with its cause and fix. Figures come from the schematic, simulated in ngspice 45 with the kit's models through ``signoff sim``, unless a note says that they come from the extracted core. Runs on edited copies of a netlist were made in scratch folders under ``build/`` and are not part of the repository; each note says so where it quotes one.
 
 Core and bias
 -------------
@@ -18,6 +18,33 @@ Reference resistor against Rrep
 Replica source resistor
    8 times the DC resistance of Ls is about 10 Ω, below what one res_high_po can give, since each has about 59 Ω of head resistance at 5.73 µm. We placed ten 5.73/0.5 µm segments in parallel.
 
+Stress of the drawn islands
+   Once M1 and M2 became eight six-finger islands with the drawn sa, sb and sd of 0.29 µm, each finger carried about 5% less current than a stress-free one, and the search at tt moved from code 12 to 16. The trim error moved little (−0.31% to +0.74% at tt), because M1r is an identical island. The mismatch run at ss, −20 C, 1.62 V then reached code 31 in 2 of 30 samples, so the top of the range was gone. The change to L = 0.3 below and the drawn stress of the mirror diode brought the codes down again.
+
+Trim yield without margin at 3 sigma
+   With the drawn stress and L = 0.25, the trim error at ss, −20 C, 1.62 V had mean +0.99% and sigma 1.77% over the 30 samples, so mean + 3 sigma was +6.31% against our target of ±6%. ss at 85 C reached +6.15%. The trim bench now also prints the two error terms, the core to replica ratio (ratio_error_pct) and the replica current against Vref/Rrep at the final code (replica_error_pct). At ss, −20 C the ratio term had mean +0.96% and sigma 1.55%, and the replica term mean +0.03% and sigma 0.83%, mostly quantisation. Without mismatch the ratio term ran from −0.41% (ff, −20 C) to +0.81% (ss), because the replica's res_high_po source resistor follows the resistor corner (±14% in sheet resistance) while the coil's series resistance does not. We made three attempts, each a ``signoff sim`` run of the trim bench at the five corners on an edited copy of the schematic netlist:
+
+   - Comparator input pair and latch pairs at twice their area. ss, −20 C went to +6.10%. The replica term fell only from 0.83% to 0.79%, since quantisation dominates it. Not kept.
+   - Eleven source segments in place of ten (9% less resistance), which moved the ratio term by −0.4% at every corner. mean ± 3 sigma then lay within −5.37% and +5.71%, but the mismatch run still reached code 31. With the DAC's sink at 1.1 times the reference diode to regain range, the coarser step gave +6.58% at ss, −20 C. Not kept.
+   - M1, M2, their replicas, the mirror diode and the VCAS stack at L = 0.3 instead of 0.25 (5.4 µm² for M1r), which lowered gm/Id and the ratio sigma at ss, −20 C from 1.55% to 1.26%. The match was retuned for the larger Cgs (Ls 1.0 nH, Lg 11.7 nH on the schematic) and the source resistor recentred at nine segments (11.3 Ω at tt, 8% under eight times the DC resistance of Ls). On the schematic mean ± 3 sigma lay within −4.70% and +4.41%. Kept.
+
+   The cost is about 2 dB of gain and 0.5 dB of noise figure at the worst corner, both with wide margin. The extracted figures are in the README.
+
+Replica source resistor at L = 0.51 µm
+   The kit's Magic procedure draws res_high_po_5p73 at L = 0.5 µm with only 0.34 µm of resistor body, which Magic's rule P+ poly.1a refuses. The segments are now drawn and simulated at L = 0.51 µm, 0.6% more resistance.
+
+Stress-free extraction
+   Magic's extraction writes no sa, sb or sd, so the extracted core runs stress-free while the schematic carries the drawn values. The mirror diode, an island of two fingers, is the most stressed device, so the schematic picks codes about two lower than the extraction (10 against 12 at tt, 1.8 V). The core to replica ratio is the same in both (row core_ratio, 7.908 to 8.028 on the schematic, 7.906 to 8.026 extracted, ``signoff sim signoff/knivel_core.toml core_ratio`` with and without ``--schematic``).
+
+Match after extraction
+   The extracted gate net RFG carries 36.8 fF, against the 10 fF estimate on the schematic, and most of it is the finger structure itself (gate poly beside the contact strips). With Lg at 11.7 nH the worst S11 fell from −16.1 dB on the schematic to −13.3 dB extracted. Lg is the board part, so we retuned it to 10.8 nH on the extraction, which gives −21.4 dB at the worst corner.
+
+Calibration
+-----------
+
+Gate of M1 off its bias after the search
+   In the first cut the whole bench and the search decks disagreed at ss, 85 C, 1.98 V (code 6 against 7, settled error +1.69% against +2.88%). With the current design the codes agreed there (4 and 4), but the whole bench read the core 2.4% higher than the trim bench at the same code, and at tt it chose code 9 against the search decks' 10. The cause is the gate of M1, which follows VBIAS through Rbias (55 kΩ) and the 10 pF board DC block with a time constant of 0.55 µs, while a search step lasts 100 ns. A scratch copy of the whole bench at tt that saved the gate and VBIAS showed the gate 23 mV below to 32 mV above VBIAS during the search, 8.3 mV above it 50 ns after DONE and 0.19 mV above it 2 µs after DONE. During the search Rbias therefore carries up to 0.6 µA into the mirror diode, which shifts the replica current by up to about 0.4%, and a decision whose drop lies that close to Vref can flip. At tt the target sits 0.22% from the boundary between codes 9 and 10, so both benches chose a valid code, with settled errors of −1.80% and +1.33%. We record the decision shift with its size rather than fix it. After DONE the whole bench now reads the settled window from 2 to 3 µs, not from 0.5 to 1.5 µs, and the tone starts at 6.7 µs. At ss, 85 C, 1.98 V the whole bench then read −1.00% against −1.33% from the trim bench at the same code.
+
 Logic at transistor level
 -------------------------
 
@@ -26,6 +53,18 @@ Trial bits shifted twice in one clock
 
 Search bit lost at ff in the simulator
    With the clock buffered, DONE never rose at either ff corner. At ff, 85 C the trial bit vanished between bits 2 and 1, although the path between those flops is two gates. The same deck with reltol tightened to 1e-4, or with trtol tightened from 7 to 1, chose code 7 in 32 clocks, as the search decks do, so the loss came from the simulator's truncation-error control stepping over the flops' fast internal edges. The whole bench now sets trtol to 1 and keeps a 1 ns maximum step, and every corner gives 32 clocks and the search decks' code.
+
+Layout
+------
+
+Stale cells in the build folder
+   Magic's load reads a cell from its folder when a .mag of that name is there, so a second run of the layout script drew the new geometry over the old one and shorted OUT to the drain node between M1 and M2. The script now deletes the .mag files of an earlier run first, and two builds in a row give the same GDS.
+
+Short in the bias cell's wiring channel
+   The first LVS run of the bias cell found B1 to B4, HALF and VBIAS joined, because their straps met in the wiring channel that the switch and inverter rows share under the unit array. Each net now takes its own track in that channel.
+
+Wire loads against the estimates
+   The estimated loads of the first cut were too small. Extracted, PGATE carries 154 fF against 20 fF, VBIAS 79 fF against 20 fF and RFG 37 fF against 10 fF. PGATE and VBIAS settle within the 25 clocks of the settle count, and the whole bench, which simulates the extraction, gives 32 clocks at every corner. The estimates left the sheets when the layout took their place.
 
 Benches
 -------
