@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut. Reviewers who had no part in it worked concrete cases through it by hand calculation and reported each fault with its failing case. The tables below keep each finding, in our words, with the fix that we built and the run that covers it. Every figure comes from the schematic, in the run named beside it. "Sign-off run" means ``signoff run signoff/knivel.toml`` on the commit that carries this file.
+The plan was reviewed twice before the first cut, and the first cut with the revised plan once more. Reviewers who had no part in it worked concrete cases through it by hand calculation and reported each fault with its failing case. The tables below keep each finding, in our words, with the fix that we built and the run that covers it. "Sign-off run" means ``signoff run signoff/knivel.toml`` on the commit that carries this file, in which knivel_core is simulated from its extracted layout and the comparator, buffer and logic from their schematics. "Core sign-off run" means ``signoff run signoff/knivel_core.toml`` on the same commit.
 
 First review
 ------------
@@ -19,9 +19,9 @@ First review
    * - R1
      - An input Q of 4 caps M1 near 30 µm² of gate and M1r near 4 µm². At L = 0.15 µm the core to replica ratio then has a sigma of 2 to 2.5%, about 7% at 3 sigma, and the worst of 30 samples reaches about 9%.
      - high
-     - M1, M2 and their replicas at L = 0.25 µm. M1 is 144 µm wide (36 µm²), M1r 18 µm (4.5 µm²), gm/Id about 7.8.
-     - Row trim_error, 30 fixed-seed samples at each of the five corners at 1.62 V, sign-off run.
-     - Met, −3.35% to +6.90% over 150 samples. The worst is at ss, −20 C, with 1.1% of margin.
+     - M1, M2 and their replicas at L = 0.3 µm (first L = 0.25 µm, see C2). M1 is 144 µm wide (43 µm²), M1r 18 µm (5.4 µm²), gm/Id about 7 at tt.
+     - Rows trim_error and trim_error_3sigma, 30 fixed-seed samples at each of the five corners at 1.62 V, sign-off run.
+     - Met, −3.47% to +4.17% over 150 samples, and mean ± 3 sigma within −4.66% and +4.90%.
    * - R2
      - A half-unit leg that is on during the search and off after it moves the error to −0.5 to −1.5 LSB, and nothing drives it.
      - high
@@ -33,13 +33,13 @@ First review
      - high
      - nfet reference diode, 18 base units, unit current 1/7 of the reference, VCAS from a stacked diode pair below VDD.
      - Code printed by the trim, whole and search decks at every corner. Crossing runs outside CI.
-     - Codes 7 to 25 at the five corners, 19 to 28 over the mismatch run at 1.62 V, none at 0 or 31. The crossing runs are not run yet and are listed.
+     - Codes 7 to 25 at the five corners and 16 to 27 over the mismatch run at 1.62 V, none at 0 or 31. The crossings give 6 to 29, recorded in the design notes.
    * - R4
      - A comparator that evaluates on the rising edge judges the previous code, and a target between codes 20 and 21 ends at 24.
      - high
      - The comparator evaluates on the falling edge, and its latch holds the decision until the next rising edge.
      - Logic bench with a comparator model that answers half a cycle late. Whole bench code against the search decks' code at every corner.
-     - Met. The whole bench chose 12, 25, 21, 8 and 7 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the same codes as the search decks.
+     - Met. The whole bench chose 12, 25, 21, 8 and 7 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the same codes as the search decks, and the search decks' code at all eight crossings.
    * - R5
      - A search that steps with alterparam and reset re-reads the kit six times a sample, and a changed draw would split the decisions and the final current between circuits.
      - high
@@ -49,33 +49,33 @@ First review
    * - R6
      - The Q-10 model of Ls keeps about 1 Ω at DC, and 4 mA lowers M1's Vgs against M1r's by about 3%.
      - medium
-     - Ten 5.73/0.5 µm res_high_po segments in parallel (about 10 Ω, 8 times the DC resistance of Ls) in the replica source.
+     - res_high_po segments of 5.73/0.51 µm in parallel in the replica source, now nine (11.3 Ω at tt) against Ls of 1.0 nH, to centre the ratio over the resistor corners (see C2).
      - Row trim_error_nominal, trim bench at tt without mismatch, limit ±1.5%.
-     - Met, −0.31%.
+     - Met, −0.59%.
    * - R7
      - Kickback lands on REP behind 1 kΩ and 50 fF while VREF sits on a large MIM, and the 28 mV error always lowers the current.
      - high
      - Equal 2 pF MIMs (32 by 32 µm) from REP and VREF to VDD.
      - Row trim_error_nominal. Whole bench code against the search decks' code.
-     - Met, −0.31% at tt, and the codes agree at every corner.
+     - Met, −0.59% at tt, and the codes agree at every corner.
    * - R8
      - A 100 fF pad was left out of the match, and S11 reaches −7.4 dB at ss, 85 C.
      - medium
-     - Every bench carries a 50 fF bare-pad estimate at RFIN. The match was sized with it (Ls 0.8 nH, Lg 12.9 nH).
-     - Rows s11 and nf at every corner.
-     - Met, S11 −20.2 dB or better and NF 2.67 dB or less.
+     - Every bench carries a 50 fF bare-pad estimate at RFIN. The match was sized with it and retuned on the extracted core (Ls 1.0 nH, Lg 10.8 nH).
+     - Rows s11 and nf at every corner, sign-off run.
+     - Met, S11 −21.4 dB or better and NF 3.33 dB or less.
    * - R9
      - At ff, 1.98 V the full code draws about 14 mA, and an untrimmed buffer tail swings from 0.5 to 1.6 mA.
      - medium
      - Coils and metal are sized for 15 mA, and the buffer tail copies the mirror diode from VBIAS.
      - Row idd at tt. A full-code run at ff, 1.98 V among the crossings.
-     - idd met, 5.89 mA. The full-code run is not run yet and is listed.
+     - idd met, 5.92 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 12.1 mA (``make crossings``).
    * - R10
      - With VCAS at VDD, M2r stays in saturation at ff, 85 C, 1.62 V by only 40 mV.
      - medium
      - VCAS comes from a stacked nfet diode pair fed with 8 units, and its feed saturates near VDD at 1.62 V, which leaves M2r more room.
-     - Row trim_error at ff, 85 C with the supply at 1.62 V, which is this crossing.
-     - Met, −2.93% to +4.53% over 30 samples.
+     - Row trim_error at ff, 85 C with the supply at 1.62 V, which is this crossing, and the whole bench there among the crossings.
+     - Met, −3.47% to +2.02% over 30 samples, and +0.29% settled in the whole bench.
 
 Second review
 -------------
@@ -95,22 +95,86 @@ Second review
      - high
      - The board DC block is 10 pF (0.5 µs), and the logic waits 25 clocks before the first decision, 32 in all.
      - The whole bench releases RST_N 0.12 µs after VDD settles. Row whole_current_error holds the settled core current within ±8% of 8·Vref/Rrep at every corner.
-     - Met, −1.70% to +1.30%.
+     - Met, −0.58% to +0.76%.
    * - S2
      - Gain, S11 and NF can pass on schematics, while the specification asks for extracted transistors. 25 fF of layout at the gate would take S11 from −8 dB to about −5 dB.
      - high
      - When the core is drawn, the ac, sp and noise decks simulate its extracted netlist from the same build, and fail where it is missing.
-     - Rows gain, s11 and nf after extraction.
-     - Not built yet, listed. Today these rows hold the schematic only.
+     - Rows gain, s11 and nf after extraction, sign-off run. Without the layout the extraction fails and every row fails with it.
+     - Met on the extracted core. The extraction moved S11 by about 3 dB (see the design notes), and Lg was retuned.
    * - S3
      - M1 and M1r are interleaved in one common-centroid array but belong to two blocks, so neither block's layout can match its own schematic.
      - medium
      - The drawn core is one layout cell with one parent schematic that holds lna_core, bias_dac and replica, and one analog configuration.
-     - DRC, LVS and extraction of that cell.
-     - Not built yet, listed.
+     - DRC, LVS and extraction of that cell, core sign-off run.
+     - Met, SIGNOFF PASS, 85 devices and 15 ports matched.
    * - S4
      - The model row has only a maximum of 1 dB on gain_error_db, so a model that reads 6 dB low passes.
      - high
      - gain_error_db is the absolute difference between model and transistor gain, tested with the model both too high and too low.
      - Row model_gain.
      - Not built yet, listed.
+
+Third review
+------------
+
+The first cut was read as built and its held corners and crossings were run. The revised plan was then read by one more reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 24 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - At ss, 85 C, 1.98 V the whole bench chose code 6 and the search decks code 7, and their settled errors differed by 1.2%.
+     - medium
+     - The cause is the gate of M1, which lags VBIAS by up to 32 mV during the search through Rbias and the board DC block (0.55 µs), so Rbias feeds up to 0.6 µA into the mirror diode and shifts the replica current by up to about 0.4%. We record the decision shift with its size, and the whole bench reads its settled window from 2 to 3 µs after DONE.
+     - Whole bench code against the search decks' code at the five corners (sign-off run) and at the eight crossings (``make crossings``), both extracted.
+     - Codes agree everywhere in the final design. During the work the schematic at tt gave 9 against 10, both valid trims (design notes, gate of M1 off its bias).
+   * - C2
+     - At ss, −20 C, 1.62 V mean + 3 sigma of the trim error was +7.99%, with no margin to ±8%.
+     - medium
+     - Three recorded attempts. The third was kept: the cascode rows, replicas, mirror diode and VCAS stack at L = 0.3 µm, the match retuned, and the replica source resistor recentred. A project row holds mean ± 3 sigma to the specification's ±8%.
+     - Row trim_error_3sigma at the five corners and 1.62 V, sign-off run.
+     - Met, within −4.66% and +4.90%, inside our target of ±6%.
+   * - C3
+     - The comparator and buffer sheets were typed out by a script, with their reasons in the script.
+     - low
+     - Both sheets are sources drawn in xschem with the reason beside each device, and the script is gone. Every sheet is drawn with wires.
+     - The sheets themselves, exported to SVG and read, and their netlists compared device by device with the earlier ones.
+     - Done.
+   * - V1
+     - The whole bench read the replica current from a resistor inside the core, which the extraction renames, so every whole run would fail.
+     - high
+     - The top level has a VDDREP port, tied to VDD on the board. The whole bench reads the replica current in a 0 V source there.
+     - Whole bench on the extracted core at every corner, sign-off run.
+     - Met, every whole row has a value at every corner.
+   * - V2
+     - The kit's stress model moves a finger's current with its island, and an unstressed schematic against a stress-free extraction cannot show it.
+     - high
+     - M1 and M2 are eight six-finger islands beside six-finger M1r and M2r, drawn with the same pitch and ends. The schematic repeats the instances with the drawn sa, sb and sd of 0.29 µm, measured on the GDS.
+     - Row core_ratio at the five corners, on the extraction (core sign-off run) and on the schematic with stress (``signoff sim signoff/knivel_core.toml core_ratio --schematic``).
+     - Met, 7.906 to 8.026 extracted and 7.908 to 8.028 on the schematic.
+   * - V3
+     - The model is fitted to whatever the transistors give, so a planted circuit fault moves both and gain_error_db cannot catch it.
+     - medium
+     - A row on the model's own gain, which the fault must fail.
+     - The model bench and fault_circuit_model.
+     - Not built yet, listed in signoff/pending with the model.
+   * - V4
+     - signoff runs only benches that a row names, so the untrimmed bench would never run, and a code held from 1.8 V would mostly show the supply step.
+     - medium
+     - A stretch row untrimmed_error at ±8% with 30 samples at the five corners and 1.62 V. The held code, 22, is the one that the search picks at tt and 1.62 V without mismatch on the extracted core.
+     - Row untrimmed_error, sign-off run.
+     - Printed, −10.17% to +14.97%, missed in 14 of 150 samples, beside −3.47% to +4.17% trimmed.
+   * - V5
+     - A linear model has no third-order products, so its IIP3 is unbounded.
+     - medium
+     - A third-order term in the model's transconductance, fitted from a DC sweep of the core's gate.
+     - The model bench's IIP3 at tt against the recorded iip3 run.
+     - Not built yet, listed in signoff/pending with the model and iip3.
