@@ -22,7 +22,7 @@ alter vb0 dc = $&supply
 alter vhalf dc = $&supply
 tran 1n 300n
 let last = length(v(vdd)) - 1
-let idd_ma = -1000*(i(vdd)[last] + i(vrepsense)[last])
+let idd_ma = -1000*i(vdd)[last]
 let core_ma = 1000*i(l.xdut.xsource.l1)[last]
 echo "idd_ma = $&idd_ma"
 echo "core_ma = $&core_ma"

@@ -72,6 +72,9 @@ Benches
 pi in netlist expressions
    The coil model used pi in a parameter expression, which ngspice 45 does not define outside the control language. The model now writes 2π as a number.
 
+Full-code supply current
+   The full-code deck first summed the currents of the supply source and of the replica's sense source and read 12.1 mA. The replica is fed from the supply node through that sense source, so its current is already part of the supply current, and with the two sources' opposite signs the sum left it out. The deck now reads the supply source alone, 13.1 mA.
+
 Shared trim search
    A control script read with ``source`` replaced the circuit with an empty one. The search is now a ``.control`` block in ``benches/search.spice``, included by each deck ahead of its own block. Vectors made with ``let`` die with their plot at every new analysis, so the search keeps its state in shell variables.
 
@@ -176,7 +179,7 @@ Every crossing calibrates in 32 clocks, the whole bench chooses the search decks
 - Our own row trim_error_nominal (±1.5% at tt without mismatch) reads +1.54% at ss, 85 C, 1.98 V. The row applies at tt only. At code 7 one step of the DAC is 3.9% of the current, so quantisation alone reaches ±1.95% there. The specification's ±8% holds.
 - ss with low resistors at −20 C and 1.62 V picks code 29, two from the top. A mismatch run there was not made. Over the CI mismatch run the highest code is 27, at ss, −20 C.
 
-At the full code with HALF, at ff, −20 C, 1.98 V on the schematic, the whole analog part draws 12.1 mA with 8.5 mA in the core. M1 keeps 0.34 V and M2 1.16 V above their saturation voltages, read from the replica pair at the same current density. Only a failed search can reach this state, and the coils and straps are sized for 15 mA.
+At the full code with HALF, at ff, −20 C, 1.98 V on the schematic, the whole analog part draws 13.1 mA with 8.5 mA in the core. M1 keeps 0.34 V and M2 1.16 V above their saturation voltages, read from the replica pair at the same current density. Only a failed search can reach this state. The coils are modelled for 15 mA. The straps of the drawn core (SRC on metal 4 of 3.0 µm with metal 3 of 1.3 µm, OUT on metal 4 of 4.7 µm with metal 3 of 1.4 µm) were not checked against an electromigration limit.
 
 Run times
 ---------
@@ -224,7 +227,7 @@ Each figure is wall time on this machine, one ngspice thread a run. Since the be
      - ``make signoff``
    * - whole of CI on 8 cores
      - 30 min
-     - CI_TIME
+     - 12 min 47 s, 83 CPU minutes
      - ``bash .ci/run`` in a clean clone with an empty HOME
 
 The whole bench first took 3 min 6 s at tt, over its budget, once trtol was tightened. We shortened the supply ramp to 0.2 µs, which brought it to 2 min 45 s. Moving the settled window to 2 µs after DONE added 1.6 µs of simulated time, and the extracted core added the rest.

@@ -69,7 +69,7 @@ First review
      - medium
      - Coils and metal are sized for 15 mA, and the buffer tail copies the mirror diode from VBIAS.
      - Row idd at tt. A full-code run at ff, 1.98 V among the crossings.
-     - idd met, 5.92 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 12.1 mA (``make crossings``).
+     - idd met, 5.92 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 13.1 mA (``make crossings``).
    * - R10
      - With VCAS at VDD, M2r stays in saturation at ff, 85 C, 1.62 V by only 40 mV.
      - medium
