@@ -13,12 +13,11 @@ vhalf half 0 {vdd}
 
 * CORE WITH ITS COILS
 xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep knivel_core
-xsource src 0 coil inductance=1n quality=10 resonance=25g
-xload vdd out coil inductance=2n quality=10 resonance=15g
+xcoils src out vdd 0 knivel_coils
 
 .control
 op
-let core_ratio = i(l.xsource.l1)/i(vrepsense)
+let core_ratio = i(l.xcoils.xsource.l1)/i(vrepsense)
 echo "core_ratio = $&core_ratio"
 .endc
 .end

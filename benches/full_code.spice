@@ -23,7 +23,7 @@ alter vhalf dc = $&supply
 tran 1n 300n
 let last = length(v(vdd)) - 1
 let idd_ma = -1000*i(vdd)[last]
-let core_ma = 1000*i(l.xdut.xsource.l1)[last]
+let core_ma = 1000*i(l.xdut.xcoils.xsource.l1)[last]
 echo "idd_ma = $&idd_ma"
 echo "core_ma = $&core_ma"
 

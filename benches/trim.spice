@@ -18,7 +18,7 @@ echo "rrep_change_pct = $rrep_change_pct"
 op
 let vref_drop = v(vdd) - v(vref)
 let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
-let core = i(l.xdut.xsource.l1)
+let core = i(l.xdut.xcoils.xsource.l1)
 let target = 8*vref_drop/rrep
 let current_error_pct = 100*(core/target - 1)
 let core_ma = 1000*core

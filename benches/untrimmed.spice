@@ -28,7 +28,7 @@ echo "code = $&held_code"
 op
 let vref_drop = v(vdd) - v(vref)
 let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
-let core = i(l.xdut.xsource.l1)
+let core = i(l.xdut.xcoils.xsource.l1)
 let untrimmed_error_pct = 100*(core/(8*vref_drop/rrep) - 1)
 let core_ma = 1000*core
 echo "core_ma = $&core_ma"

@@ -26,7 +26,7 @@ xmixer rfout mixer_input
 
 .save v(vdd) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)
 .save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.half)
-.save v(xdut.xanalog.rep) i(l.xdut.xanalog.xsource.l1) i(vrepsense)
+.save v(xdut.xanalog.rep) i(l.xdut.xanalog.xcoils.xsource.l1) i(vrepsense)
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ if done_time < 3.6u
   let window_start = done_time + 2u
   let window_stop = done_time + 3u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
-  meas tran core_average avg i(l.xdut.xanalog.xsource.l1) from=$&window_start to=$&window_stop
+  meas tran core_average avg i(l.xdut.xanalog.xcoils.xsource.l1) from=$&window_start to=$&window_stop
   meas tran replica_average avg i(vrepsense) from=$&window_start to=$&window_stop
   let drop = v(vdd) - v(xdut.xanalog.rep)
   let reference = v(vdd) - v(vref)

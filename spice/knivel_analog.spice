@@ -4,8 +4,7 @@
 
 * DRAWN CORE AND COILS
 xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP knivel_core
-xsource SRC VSS coil inductance=1n quality=10 resonance=25g
-xload VDD OUT coil inductance=2n quality=10 resonance=15g
+xcoils SRC OUT VDD VSS knivel_coils
 xtune OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=1.9
 
