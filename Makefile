@@ -9,11 +9,12 @@ CELLS := lna_core bias_dac replica knivel_core comparator buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
+comma := ,
 
-.PHONY: all netlists logic run check test signoff pending clean
+.PHONY: all netlists logic model run check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists logic layout
+all: netlists logic layout model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -38,6 +39,20 @@ build/rtl/knivel_sar.json: rtl/knivel_sar.sv synth/knivel_sar.tcl
 
 build/rtl/knivel_sar.spice: build/rtl/knivel_sar.json synth/write_spice.tcl
 	tclsh synth/write_spice.tcl build/rtl/knivel_sar.json $@
+
+# FLOW
+# CI runs the flow through its bench, so it stays out of all.
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
+
+# MODEL
+model: build/model/knivel.osdi
+
+build/model/knivel.osdi: model/knivel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -79,6 +94,28 @@ crossings: all
 	signoff sim benches/crossings.toml full_code --samples 0 --corner ff_m20C_1v98 --schematic \
 	  --out $(CROSSINGS)/full_code | tee $(CROSSINGS)/full_code.log || status=1; \
 	exit $$status
+
+# IIP3
+# Runs outside CI at typical on the extracted core, and its result is recorded.
+.PHONY: iip3
+iip3: all
+	signoff sim benches/records.toml iip3 --corner $(TYPICAL) --samples 0 --out build/iip3 | tee build/iip3.log
+
+# DATASHEET PLOTS
+# Curves come from their own runs, and the trim histogram from the last sign-off run in build/signoff/knivel.
+CORNERS := tt_027C_1v80,ss_m20C_1v62,ss_085C_1v62,ff_m20C_1v98,ff_085C_1v98
+SIGNOFF_VALUES := build/signoff/knivel/spec/values.csv
+PLOTS := gain s11 nf trim
+
+.PHONY: datasheet
+datasheet: all
+	@test -f $(SIGNOFF_VALUES) || { echo "datasheet: $(SIGNOFF_VALUES) is missing, run make signoff first"; exit 1; }
+	signoff sim benches/records.toml curves --corner $(CORNERS) --samples 0 --out build/datasheet | tee build/datasheet.log
+	@for corner in $(subst $(comma), ,$(CORNERS)); do for file in gain noise; do \
+	  test -s build/datasheet/spec/curves/$$corner/$$file.txt || { echo "datasheet: no $$file curve at $$corner"; exit 1; }; \
+	done; done
+	gnuplot -e "curves='build/datasheet'; values='$(SIGNOFF_VALUES)'; output='doc'" doc/plots.gp
+	@for plot in $(PLOTS); do test -s doc/$$plot.png || { echo "datasheet: doc/$$plot.png was not written"; exit 1; }; done
 
 # CHECKS
 check: all test signoff pending

@@ -84,6 +84,15 @@ Poly resistor noise
 Noise plot
    ``setplot previous`` after ``noise`` moved to the constants plot and lost the spectrum. After a one-point ``noise`` the spectrum plot is already the current one, so the deck reads it directly.
 
+Lost two-tone run from a file name
+   The first one-power run of the two-tone bench ran 10 minutes and then stopped on ``Error: index.txt: no such variable``. ngspice read ``tones$index.txt`` as the variable ``index.txt``, because a dot may be part of a variable name, and ``tones${index}.txt`` was not expanded either. The deck now writes ``tones{$index}.txt``.
+
+Step size of the two-tone bench
+   At a 1 ps maximum step one power took 10.6 minutes on the extracted core. A 2 ps step keeps each power's intercept within 0.1 dB of the 1 ps run, while 4 ps moves it by up to 0.11 dB at −30 dBm. The bench uses 2 ps. Scratch runs under ``build/iip3_work`` also showed that reltol = 1e-4 moves the −40 dBm intercept by at most 0.07 dB, and that a window from 250 ns in place of 50 ns moves the −30 dBm intercept by 0.03 dB.
+
+Comparator clock during the tones
+   The 10 MHz comparator clock would put sidebands of the two tones onto the third-order frequencies. The two-tone bench holds it low after the search, as the logic does after DONE.
+
 Comparator
 ----------
 
@@ -101,6 +110,42 @@ Buffer
 
 Gain short at ss, 85 C
    A 64 µm follower gave 0.742 at 2.44 GHz at ss, 85 C, because body effect and output conductance cap the gain. 96 µm (16 fingers of 6 µm at L = 0.15 µm) gives 0.756 to 0.812 over the five corners, at about 65 fF of input capacitance (cell bench outside the project).
+
+Model
+-----
+
+No series inductance at the extracted gate
+   A least-squares fit of Im(Zin) = ωL − 1/(ωC) over 2.40 to 2.48 GHz gave L = −0.12 nH at tt. The reactance times ω at RFIN is nearly flat from 1.5 to 3.5 GHz (−2.69e12 to −2.87e12) and grows more negative with frequency, so the gate shows none of Ls's inductance. With up to 70 fF of shunt capacitance added to the fit, L stayed between −0.39 and +0.37 nH. We hold lin at zero and fit cin alone over the band, and rin is the band mean of Re(Zin). The model's S11 lies within 0.3 dB of the sp bench's at every corner.
+
+Excess phase of the tank target
+   The first tank fit, on Im(1/Zt) over 2.40 to 2.48 GHz, put the model's gain peak at 2.25 GHz where the transistors peak at 2.45 GHz. The gain was right at 2.44 GHz but 0.67 dB off at the band edge and up to 5 dB off at 2 GHz. The target's phase crosses zero at 2.32 GHz while its magnitude peaks at 2.52 GHz, with −29° at the peak. That is an excess lag of the cascode and follower that a parallel tank cannot hold. We now fit the magnitude alone, by linear least squares on 1/|Zt|² with relative weights over 1.5 to 3.5 GHz.
+
+Gain error zero by construction
+   The second fit met Re(Zin) and |Zt| at 2.44 GHz exactly, so gain_error_db read below 1e-5 dB at every corner and the model row could not fail. We dropped both exact points. rin is the band mean and rt comes out of the same least squares as lt and ct, so the gain at 2.44 GHz is a residual of the fit. It now reads 0.03 to 0.05 dB over the five corners (``signoff sim signoff/knivel.toml model`` at the five corners, extracted core).
+
+Least squares singular in hertz
+   The reactance fit was singular with ω in rad/s, because its columns differed by 40 decades. The columns are now scaled to the band, and the cubic's to its largest voltage.
+
+Noise parameters of OSDI models in ngspice
+   After a .noise sweep of more than one point, ngspice leaves the integrated plot current, so the bench reads the spectrum from the plot before it. altermod on the compiled model changed en but not in, so each noise case of the fit has its own model card.
+
+OpenROAD flow
+-------------
+
+Comparator clock latency through the latch
+   Defined with ``-divide_by 1 -invert``, the clock on cmp_clk took 5.33 ns of late latency at both corners, because OpenSTA traced it through the enable latch, and the cmp input lost about 3.6 ns of slack. The generated clock is now ``-combinational``.
+
+Slow Liberty
+   The first slow corner was ss_100C_1v60. At 1.60 V the kit's ss cells are slower at −40 C (cmp to code slack 16.98 ns against 17.58 ns), so the flow now times ss_n40C_1v60.
+
+Corners mixed in one session
+   With both corners loaded in one OpenSTA session, the fast hold check on the outputs used the slow corner's latency of the comparator clock. The timing script now loads one corner at a time.
+
+Clock gating check
+   ``set_clock_gating_check`` on the whole design crashes OpenSTA (signal 11 in ``Genclks::copyGenClkSrcPaths``), so the SDC has none, and OpenSTA does not infer the gating check on the nor2b that drives cmp_clk. At the slow corner the latch output settles 2.5 ns after the rising edge of CLK, against the falling edge at 50 ns. The Icarus bench checks that cmp_clk never rises while CLK is high.
+
+Setup slack of exactly zero
+   The worst setup slack reads 0.00 ns at both corners. It is the path into the enable latch of cmp_clk, which borrows 1.35 ns of its 50 ns transparent window, and OpenSTA gives a borrowing path zero slack. The worst flip-flop path keeps 8.8 ns at the slow corner. A gate built from the kit's clock gate cell would report the margin directly, but it would change the netlist of the whole-circuit bench, so we kept the latch.
 
 Crossings
 ---------
@@ -221,9 +266,21 @@ Each figure is wall time on this machine, one ngspice thread a run. Since the be
      - 1 min
      - 11 s
      - ``signoff run signoff/knivel_core.toml``
+   * - model, one corner
+     - 1 min
+     - 24 to 39 s, of which the transistor deck with its search takes about 30 s
+     - ``signoff sim signoff/knivel.toml model``
+   * - flow
+     - 3 min
+     - 1 min 22 s to 1 min 32 s on 2 cores
+     - ``signoff sim signoff/knivel.toml flow``
+   * - iip3, three powers
+     - outside CI
+     - 17 min 38 s on a loaded machine, about 4.5 min a power
+     - ``make iip3``
    * - sign-off of both configurations
      - 20 min
-     - 11 min 8 s, 70 CPU minutes
+     - 11 min 8 s, 70 CPU minutes, before the model and the flow
      - ``make signoff``
    * - whole of CI on 8 cores
      - 30 min

@@ -112,8 +112,8 @@ Second review
      - The model row has only a maximum of 1 dB on gain_error_db, so a model that reads 6 dB low passes.
      - high
      - gain_error_db is the absolute difference between model and transistor gain, tested with the model both too high and too low.
-     - Row model_gain.
-     - Not built yet, listed.
+     - Row model_gain at the five corners, sign-off run, and the tcltest cases of the model fit with the model too high and too low.
+     - Met, 0.032 to 0.048 dB. The fit meets no point exactly, so the figure is a residual.
 
 Third review
 ------------
@@ -164,8 +164,8 @@ The first cut was read as built and its held corners and crossings were run. The
      - The model is fitted to whatever the transistors give, so a planted circuit fault moves both and gain_error_db cannot catch it.
      - medium
      - A row on the model's own gain, which the fault must fail.
-     - The model bench and fault_circuit_model.
-     - Not built yet, listed in signoff/pending with the model.
+     - Row model_gain_db at the five corners, and the planted fault tank_capacitor_oversized, sign-off run.
+     - Met, 15.13 to 17.13 dB. The fault drops the model's gain below 10 dB at every corner while gain_error_db stays small.
    * - V4
      - signoff runs only benches that a row names, so the untrimmed bench would never run, and a code held from 1.8 V would mostly show the supply step.
      - medium
@@ -176,5 +176,5 @@ The first cut was read as built and its held corners and crossings were run. The
      - A linear model has no third-order products, so its IIP3 is unbounded.
      - medium
      - A third-order term in the model's transconductance, fitted from a DC sweep of the core's gate.
-     - The model bench's IIP3 at tt against the recorded iip3 run.
-     - Not built yet, listed in signoff/pending with the model and iip3.
+     - The model bench's IIP3 at tt against the recorded iip3 run (``make iip3``).
+     - Done. The model gives −2.07 dBm at tt and the transistors −5.37 dBm, so the model is 3.3 dB optimistic, as the datasheet states.

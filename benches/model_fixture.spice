@@ -1,0 +1,43 @@
+* Knivel Verilog-A model in the board and mixer fixture: gain, S11 and noise
+.include $SIGNOFF_HEADER
+.include $ROOT/benches/fixture.spice
+
+.model lna knivel $PARAMETERS
+
+* SOURCE AND MODEL
+vdd vdd 0 {vdd}
+vsource emf 0 dc 0 ac 1
+rsource emf port 50 noisy=0
+xinput port rfin board_input
+nlna rfin rfout vdd 0 lna
+xmixer rfout mixer_input
+
+* PORTS AND MODEL
+vsp_vdd sp_vdd 0 {vdd}
+vport1 sp_port 0 dc 0 ac 1 portnum 1 z0 50
+xsp_input sp_port sp_rfin board_input
+nsp sp_rfin sp_rfout sp_vdd 0 lna
+xsp_mixer sp_rfout mixer_input
+cport2 sp_rfout sp_p2 100p
+vport2 sp_p2 0 dc 0 portnum 2 z0 50
+
+.control
+pre_osdi knivel.osdi
+set wr_singlescale
+set wr_vecnames
+
+op
+let supply_current = -i(vdd)
+echo "idd = $&supply_current"
+
+ac lin 201 1.5g 3.5g
+wrdata model_band.txt v(emf) v(rfin) v(rfout)
+
+sp lin 9 2.40g 2.48g
+wrdata model_sparams.txt s_1_1
+
+noise v(rfout) vsource lin 3 2.40g 2.48g
+setplot previous
+wrdata model_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,472 @@
+Knivel datasheet
+================
+
+Knivel is a 2.4 GHz low-noise amplifier for a wearable health-patch receiver on SKY130. An nfet cascode with inductive source degeneration and an inductor load runs about 4 mA, and a 1 mA source follower drives the mixer input. At start-up a successive-approximation search trims the core's bias current against a 1:8 replica, so that the core runs at 8·Vref/Rrep and the input match and gain hold over process, supply and temperature.
+
+Unless a table says otherwise, every figure comes from the sign-off run of ``signoff/knivel.toml`` (``make check``). That run simulates knivel_core from its extracted layout (capacitance only) and the comparator, the buffer and the synthesised logic from their schematics. signoff labels such a mixed run "on the schematic". Model figures come from the Verilog-A model that the same run fits at each corner, and they are marked as model figures.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - −20 to 85 C
+   * - Reference
+     - V(VDD) − V(VREF) = 0.500 V, through 1 kΩ on the board
+   * - Clock CLK
+     - 10 MHz
+   * - Source
+     - 50 Ω, through a 10 pF DC block and Lg of 10.8 nH with a Q of 30
+   * - Load on RFOUT
+     - mixer input, 200 fF in parallel with 1 kΩ at 2.44 GHz
+   * - Corners simulated
+     - tt at 1.8 V and 27 C, ss with high R and C at 1.62 V and −20 C or 85 C, ff with low R and C at 1.98 V and −20 C or 85 C
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VDDREP
+     - supply
+     - replica supply, tied to VDD on the board, so that a tester can read the replica current
+   * - RFIN
+     - input
+     - RF input pad, after the off-chip Lg
+   * - RFOUT
+     - output
+     - buffer output to the mixer input
+   * - VREF
+     - input
+     - reference, 0.500 V below VDD
+   * - CLK
+     - input
+     - 10 MHz clock
+   * - RST_N
+     - input
+     - active low, asynchronous assertion, synchronised release; calibration starts at release
+   * - DONE
+     - output
+     - high once the trim code is final
+   * - TRIM4..TRIM0
+     - output
+     - trim code read-back
+
+Start-up
+--------
+
+Calibration takes 32 clocks from the release of RST_N: 2 for the reset synchroniser, 25 for the gate bias to settle through Rbias and the board DC block, and one decision for each of the 5 bits. DONE and the half-unit leg of the DAC rise together, and the comparator clock stops. The gate of M1 then settles to its bias with a time constant of 0.55 µs, so the RF path reaches its settled current about 2 µs after DONE.
+
+Electrical characteristics
+--------------------------
+
+The mismatch rows use 30 fixed-seed samples at each corner with the supply at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss −20 C
+     - ss 85 C
+     - ff −20 C
+     - ff 85 C
+   * - Gain at 2.44 GHz, ac bench (dB)
+     - ≥ 10
+     - 16.8
+     - 17.2
+     - 15.9
+     - 16.4
+     - 15.1
+   * - S11, worst from 2.40 to 2.48 GHz (dB)
+     - ≤ −7
+     - −24.2
+     - −25.0
+     - −21.4
+     - −21.6
+     - −22.8
+   * - NF at 2.44 GHz (dB)
+     - ≤ 4.5
+     - 2.48
+     - 2.08
+     - 3.33
+     - 1.92
+     - 3.17
+   * - Stability mu, least from 0.1 to 20 GHz
+     - ≥ 1
+     - 1.40
+     - 1.34
+     - 1.29
+     - 1.60
+     - 1.48
+   * - Trim error, least to greatest over the mismatch run (%)
+     - ±8
+     - −2.63 to 4.17
+     - −3.14 to 3.17
+     - −2.70 to 3.01
+     - −3.43 to 1.14
+     - −3.47 to 2.02
+   * - Trim error, mean ± 3 sigma (%)
+     - ±8
+     - −4.35 to 4.04
+     - −4.41 to 4.90
+     - −3.62 to 4.52
+     - −4.63 to 2.79
+     - −4.66 to 3.69
+   * - Calibration clocks, whole circuit
+     - ≤ 40
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - Gain of a 2.44 GHz tone, whole circuit (dB)
+     - ≥ 10
+     - 16.8
+     - 16.7
+     - 15.5
+     - 16.6
+     - 15.3
+   * - Supply current, whole circuit (mA)
+     - ≤ 12 at tt
+     - 5.92
+     - 5.36
+     - 5.16
+     - 7.06
+     - 6.81
+   * - Core current, whole circuit (mA)
+     -
+     - 3.98
+     - 3.63
+     - 3.49
+     - 4.71
+     - 4.55
+   * - Trim code, whole circuit and search decks
+     -
+     - 12
+     - 25
+     - 21
+     - 8
+     - 7
+   * - Settled core current against 8·Vref/Rrep, whole circuit (%)
+     - ±8
+     - −0.58
+     - 0.39
+     - 0.76
+     - −0.17
+     - 0.67
+
+The trim error at tt without mismatch is −0.59%. S11 at tt, a stretch row at −10 dB, is −24.2 dB.
+
+.. image:: gain.png
+
+.. image:: s11.png
+
+.. image:: nf.png
+
+The three curves come from ``make datasheet``, which runs the curves bench after the trim search at each corner on the extracted core. It reads S11 at the source port with the mixer load in place, so it can differ from the sp bench, whose second port loads RFOUT, by a few tenths of a dB. The shaded band is 2.40 to 2.48 GHz.
+
+Trimmed and untrimmed current
+-----------------------------
+
+The untrimmed bench holds code 22, the code that the search picks at tt and 1.62 V without mismatch, and reads the core current over the same 30 samples as the trim bench. Both come from the sign-off run at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed mean, sigma (%)
+     - Trimmed least to greatest (%)
+     - Untrimmed mean, sigma (%)
+     - Untrimmed least to greatest (%)
+     - Trimmed core current (mA)
+     - Untrimmed core current (mA)
+     - Codes over the mismatch run
+   * - tt
+     - −0.15, 1.40
+     - −2.63 to 4.17
+     - 0.98, 3.27
+     - −4.43 to 11.54
+     - 3.83 to 4.16
+     - 3.82 to 4.39
+     - 17 to 24
+   * - ss −20 C
+     - 0.25, 1.55
+     - −3.14 to 3.17
+     - −4.58, 3.66
+     - −10.17 to 7.21
+     - 3.44 to 3.78
+     - 3.23 to 3.81
+     - 18 to 27
+   * - ss 85 C
+     - 0.45, 1.36
+     - −2.70 to 3.01
+     - 4.66, 3.21
+     - −0.80 to 14.97
+     - 3.34 to 3.63
+     - 3.43 to 3.91
+     - 16 to 23
+   * - ff −20 C
+     - −0.92, 1.24
+     - −3.43 to 1.14
+     - −3.90, 3.24
+     - −9.19 to 6.62
+     - 4.47 to 4.85
+     - 4.27 to 4.93
+     - 18 to 26
+   * - ff 85 C
+     - −0.49, 1.39
+     - −3.47 to 2.02
+     - 3.93, 2.84
+     - −1.41 to 13.07
+     - 4.29 to 4.71
+     - 4.48 to 5.02
+     - 16 to 23
+
+The untrimmed stretch row at ±8% is missed in 14 of 150 samples, which is the spread that the trim removes.
+
+.. image:: trim.png
+
+The histogram is drawn by ``make datasheet`` from the values of the last sign-off run in ``build/signoff/knivel``, the 150 samples of each row over the five corners.
+
+Linearity
+---------
+
+The iip3 target runs two tones of equal power at 2.440 and 2.445 GHz at tt on the extracted core, at three powers, and extrapolates the intercept from each tone and its own third-order product (``make iip3``, about 15 minutes on one core). The table gives each power's figures from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available power a tone (dBm)
+     - Upper product 2f2 − f1 (dBc)
+     - IIP3, upper (dBm)
+     - Lower product 2f1 − f2 (dBc)
+     - IIP3, lower (dBm)
+   * - −40.0
+     - −69.54
+     - −5.23
+     - −69.86
+     - −5.07
+   * - −35.0
+     - −59.40
+     - −5.30
+     - −59.72
+     - −5.14
+   * - −30.0
+     - −48.83
+     - −5.58
+     - −49.11
+     - −5.45
+
+The slopes over the three powers are 0.99 for the fundamental and 3.06 for the upper product. With the slopes held at 1 and 3, the upper product gives an IIP3 of −5.37 dBm and the lower one −5.22 dBm, so the figure is −5.37 dBm against the stretch target of −10 dBm. The comparator clock is held low during the tones, as the logic holds it after DONE.
+
+The model's IIP3 comes from its third-order transconductance alone and is −2.07 dBm at tt, 3.3 dB above the transistors. The model carries only the curvature of M1 from a DC sweep of its gate. We did not separate the rest of the difference between the cascode, the follower and effects that a DC sweep cannot show. Linearity records made with the model are therefore optimistic by about 3 dB at tt.
+
+Model
+-----
+
+``model/knivel.va`` is the calibrated LNA at one corner as a continuous-time two-port, compiled by OpenVAF. Its input is a series rin, lin and cin from RFIN to VSS. The voltage across cin drives a current gm·v + a3·v³ into a parallel tank of rt, lt and ct, and RFOUT follows the tank with gain af. An input noise voltage en and current in sit at RFIN, with their correlation ignored, and the model draws idd from VDD.
+
+The model bench fits every parameter at each corner from extracted-core runs at that corner: the trim search, an .ac sweep from 1.5 to 3.5 GHz, .noise at 2.40, 2.44 and 2.48 GHz, the supply current, and a ±60 mV sweep of the core's gate at the trimmed code. rin is the band mean of Re(Zin), and cin is fitted to Im(Zin) over the band. lin is held at zero, because the extracted gate shows no series inductance. The tank is fitted to the magnitude of the transimpedance over 1.5 to 3.5 GHz, since the cascode adds a phase lag that a parallel tank cannot hold. No point is met exactly, so the gain at 2.44 GHz is a residual of the fit. en and in meet the transistors' noise figure at 2.44 GHz exactly and at the band edges in the least-squares sense.
+
+.. list-table:: Agreement, model against transistors
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss −20 C
+     - ss 85 C
+     - ff −20 C
+     - ff 85 C
+   * - Gain error at 2.44 GHz (dB)
+     - ≤ 1
+     - 0.032
+     - 0.034
+     - 0.048
+     - 0.032
+     - 0.038
+   * - Model gain at 2.44 GHz (dB)
+     - ≥ 10
+     - 16.79
+     - 17.13
+     - 15.87
+     - 16.41
+     - 15.13
+   * - Worst gain error from 2.40 to 2.48 GHz (dB)
+     -
+     - 0.036
+     - 0.045
+     - 0.067
+     - 0.033
+     - 0.038
+   * - Worst gain error from 1.5 to 3.5 GHz (dB)
+     -
+     - 0.25
+     - 0.32
+     - 0.27
+     - 0.31
+     - 0.20
+   * - Model S11, worst from 2.40 to 2.48 GHz (dB)
+     -
+     - −24.0
+     - −24.7
+     - −21.1
+     - −21.4
+     - −22.8
+   * - Model NF at 2.44 GHz (dB)
+     -
+     - 2.48
+     - 2.08
+     - 3.33
+     - 1.92
+     - 3.17
+   * - Model IIP3 (dBm)
+     -
+     - −2.07
+     - −2.64
+     - −3.48
+     - −1.46
+     - −1.93
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss −20 C
+     - ss 85 C
+     - ff −20 C
+     - ff 85 C
+   * - rin (Ω)
+     - 57.5
+     - 60.2
+     - 51.4
+     - 65.4
+     - 55.7
+   * - lin (nH)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cin (fF)
+     - 367
+     - 365
+     - 368
+     - 362
+     - 369
+   * - gm (mS)
+     - 26.2
+     - 27.1
+     - 21.5
+     - 32.2
+     - 25.7
+   * - a3 (mA/V³)
+     - −57.7
+     - −69.8
+     - −59.7
+     - −67.5
+     - −53.7
+   * - af
+     - 0.777
+     - 0.772
+     - 0.754
+     - 0.806
+     - 0.773
+   * - rt (Ω)
+     - 111.0
+     - 114.2
+     - 120.8
+     - 98.1
+     - 105.3
+   * - lt (nH)
+     - 1.875
+     - 1.863
+     - 1.916
+     - 1.802
+     - 1.877
+   * - ct (pF)
+     - 2.149
+     - 2.411
+     - 2.354
+     - 1.983
+     - 1.911
+   * - en (nV/√Hz)
+     - 0.504
+     - 0
+     - 0
+     - 0.666
+     - 0.986
+   * - in (pA/√Hz)
+     - 3.40
+     - 3.83
+     - 5.36
+     - 0.97
+     - 0
+   * - idd (mA)
+     - 5.96
+     - 5.37
+     - 5.16
+     - 7.14
+     - 6.80
+
+At four corners one of the two noise sources sits at its bound of zero, because three noise figures within 80 MHz hardly tell a voltage from a current. The noise figure that they give is right, but the split between en and in is not a physical one. The model bench also writes each corner's model card to ``params.txt`` in its run folder.
+
+Calibration logic
+-----------------
+
+The search logic runs through the kit's stock OpenROAD flow for sky130_fd_sc_hd with a 100 ns clock and a 5% derate on cells and nets (``make flow``, or the flow bench of the sign-off run). The routed design is timed at each corner on its own with the flow's nominal parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners (ns)
+     - ≥ 0
+     - 0.00
+   * - Worst hold slack, slow and fast corners (ns)
+     - ≥ 0
+     - 0.21
+   * - Failed checks of the logic bench
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+
+The slow corner is the kit's ss_n40C_1v60 Liberty and the fast one ff_n40C_1v95. The kit has no view at 1.62 or 1.98 V, so these are the nearest. The setup slack of 0.00 ns is the path into the enable latch of the comparator clock gate, which borrows 1.35 ns of its 50 ns window, and OpenSTA gives a borrowing path zero slack. The worst flip-flop path keeps 8.8 ns at the slow corner.
+
+Drawn core
+----------
+
+``signoff run signoff/knivel_core.toml`` ends SIGNOFF PASS. The core is 110.0 by 41.7 µm (4589 µm²), clean in KLayout's and Magic's DRC decks, and matches its schematic in LVS (85 devices and 15 ports). The core to replica current ratio at code 16 with HALF lies between 7.906 and 8.026 over the five corners on the extracted core (limit 8 ± 1.5%). The extracted gate net RFG carries 36.8 fF.
+
+.. image:: knivel_core.png
+
+Limits of these figures
+-----------------------
+
+- ngspice has no periodic noise analysis. The noise figure comes from .noise at the calibrated operating point, with the logic idle.
+- IIP3 on transistors is recorded at tt alone. The other corners have only the model's figure.
+- The strap widths of the drawn core were not checked against an electromigration limit.
+- The flow extracts the logic's parasitics once, with nominal RC, for both timing corners.

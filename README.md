@@ -20,67 +20,22 @@ The cascode pair, the bias mirror with its DAC unit array, and the replica with 
  VREF (0.5 V below VDD, through 1 kOhm) ------------------------------------------------------> comparator INN
 ```
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| VDDREP | supply | replica supply, tied to VDD on the board; a pin of its own so that a tester can read the replica current |
-| RFIN | input | RF input pad, after the off-chip Lg |
-| RFOUT | output | buffer output to the mixer input |
-| VREF | input | reference, V(VDD) − V(VREF) = 0.500 V, through 1 kΩ on the board |
-| CLK | input | 10 MHz clock |
-| RST_N | input | active low, asynchronous assertion, synchronised release; calibration starts at release |
-| DONE | output | high once the trim code is final |
-| TRIM4..TRIM0 | output | trim code read-back |
-
-Calibration takes 32 clocks from the release of RST_N: 2 for the reset synchroniser, 25 for the gate bias to settle through Rbias and the board DC block, and 5 decisions. DONE and the half-unit leg of the DAC rise together, and the comparator clock stops. The gate of M1 then settles to its bias with a time constant of 0.55 µs, so the RF path reaches its settled current about 2 µs after DONE.
-
 ## Results
 
-Every figure below comes from `signoff run signoff/knivel.toml` on this commit, which ends SIGNOFF OPEN. knivel_core is simulated from its extracted layout (capacitance only, no stress parameters), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic". The columns are the five corners: tt at 1.8 V and 27 C, ss at 1.62 V and −20 C or 85 C, ff at 1.98 V and −20 C or 85 C. The mismatch rows run at 1.62 V at every corner.
+The datasheet, `doc/datasheet.rst`, gives the pins, the start-up sequence and every figure at each corner, with the trimmed and untrimmed current, the model's agreement and parameters, IIP3, the flow's timing and the main plots. Its figures come from `signoff run` on this commit. knivel_core is simulated from its extracted layout (capacitance only), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic".
 
-| Row | Limit | tt | ss −20 C | ss 85 C | ff −20 C | ff 85 C |
-|---|---|---|---|---|---|---|
-| Gain, ac bench (dB) | ≥ 10 | 16.8 | 17.2 | 15.9 | 16.4 | 15.1 |
-| S11 worst in 2.40 to 2.48 GHz (dB) | ≤ −7 | −24.2 | −25.0 | −21.4 | −21.6 | −22.8 |
-| NF at 2.44 GHz (dB) | ≤ 4.5 | 2.48 | 2.08 | 3.33 | 1.92 | 3.17 |
-| Stability mu, least in 0.1 to 20 GHz | ≥ 1 | 1.40 | 1.34 | 1.29 | 1.60 | 1.48 |
-| Trim error over 30 mismatch samples (%) | ±8 | −2.63 to 4.17 | −3.14 to 3.17 | −2.70 to 3.01 | −3.43 to 1.14 | −3.47 to 2.02 |
-| Trim error, mean ± 3 sigma (%) | ±8 | −4.35 to 4.04 | −4.41 to 4.90 | −3.62 to 4.52 | −4.63 to 2.79 | −4.66 to 3.69 |
-| Calibration clocks, whole circuit | ≤ 40 | 32 | 32 | 32 | 32 | 32 |
-| Gain of a 2.44 GHz tone, whole circuit (dB) | ≥ 10 | 16.8 | 16.7 | 15.5 | 16.6 | 15.3 |
-| Supply current, whole circuit (mA) | ≤ 12 at tt | 5.92 | 5.36 | 5.16 | 7.06 | 6.81 |
-| Core current, whole circuit (mA) | | 3.98 | 3.63 | 3.49 | 4.71 | 4.55 |
-| Trim code chosen, whole circuit and search decks | | 12 | 25 | 21 | 8 | 7 |
-| Settled core current against 8·Vref/Rrep, whole circuit (%) | ±8 | −0.58 | 0.39 | 0.76 | −0.17 | 0.67 |
-| Trim error at tt without mismatch (%) | ±1.5 | −0.59 | | | | |
+| Configuration | Verdict | Worst figures |
+|---|---|---|
+| `signoff/knivel.toml` | SIGNOFF PASS | gain 15.1 dB, S11 −21.4 dB, NF 3.33 dB, mu 1.29, trim error −3.47% to +4.17% over 150 mismatch samples, 32 calibration clocks, 5.92 mA at tt, model gain error 0.048 dB, 0 route violations, setup slack 0.00 ns, hold slack 0.21 ns |
+| `signoff/knivel_core.toml` | SIGNOFF PASS | DRC clean, LVS matched (85 devices, 15 ports), core to replica ratio 7.906 to 8.026 |
 
-The logic bench and the reset test report 0 failures and 0 unknown outputs. The stretch row for S11 at typical (≤ −10 dB) is met at −24.2 dB. The model row and the three rows of the logic's OpenROAD flow have no bench yet and are open in `signoff/pending`, as is the stretch row for IIP3.
-
-### Trimmed and untrimmed current
-
-The untrimmed bench holds code 22, the code that the search picks at tt and 1.62 V without mismatch on the extracted core, and reads the core current over the same 30 samples. Both columns come from the same sign-off run, at 1.62 V.
-
-| Corner | Trimmed mean, sigma (%) | Trimmed least to greatest (%) | Untrimmed mean, sigma (%) | Untrimmed least to greatest (%) | Trimmed core current (mA) | Untrimmed core current (mA) | Codes over the mismatch run |
-|---|---|---|---|---|---|---|---|
-| tt | −0.15, 1.40 | −2.63 to 4.17 | 0.98, 3.27 | −4.43 to 11.54 | 3.83 to 4.16 | 3.82 to 4.39 | 17 to 24 |
-| ss −20 C | 0.25, 1.55 | −3.14 to 3.17 | −4.58, 3.66 | −10.17 to 7.21 | 3.44 to 3.78 | 3.23 to 3.81 | 18 to 27 |
-| ss 85 C | 0.45, 1.36 | −2.70 to 3.01 | 4.66, 3.21 | −0.80 to 14.97 | 3.34 to 3.63 | 3.43 to 3.91 | 16 to 23 |
-| ff −20 C | −0.92, 1.24 | −3.43 to 1.14 | −3.90, 3.24 | −9.19 to 6.62 | 4.47 to 4.85 | 4.27 to 4.93 | 18 to 26 |
-| ff 85 C | −0.49, 1.39 | −3.47 to 2.02 | 3.93, 2.84 | −1.41 to 13.07 | 4.29 to 4.71 | 4.48 to 5.02 | 16 to 23 |
-
-The untrimmed stretch row at ±8% is missed in 14 of 150 samples, which is the spread that the trim removes.
-
-### Drawn core
-
-`signoff run signoff/knivel_core.toml` ends SIGNOFF PASS. The core is 110.0 by 41.7 µm (4589 µm²), clean in KLayout's and Magic's DRC decks, and matches its schematic in LVS (85 devices and 15 ports). The core to replica current ratio at code 16 with HALF lies between 7.906 and 8.026 over the five corners on the extracted core, and between 7.908 and 8.028 on the schematic with the drawn stress (row core_ratio, limit 8 ± 1.5%). The extracted gate net RFG carries 36.8 fF.
+The stretch rows print S11 at tt at −24.2 dB (target −10 dB) and the untrimmed current at −10.2% to +15.0% (target ±8%, missed in 14 of 150 samples, which is the spread that the trim removes). The IIP3 stretch row has no bench in CI. `make iip3` records −5.37 dBm at tt on the extracted core (target −10 dBm).
 
 ![knivel_core layout](doc/knivel_core.png)
 
 ## Tools
 
-The project needs the tools of a `chip` machine, where they are installed: ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog 13, Tcl 8.6 with tcltest, and the SKY130 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. The current verdict of `signoff/knivel.toml` is SIGNOFF OPEN, and every item that keeps it open is listed with its reason in `signoff/pending`.
+The project needs the tools of a `chip` machine, where they are installed: ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog 13, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the SKY130 kit under `$PDK_ROOT`. `make datasheet` also needs gnuplot, from Debian's package gnuplot-nox, which CI does not install because CI does not draw the plots. The project also needs `signoff`, the sign-off command of this machine, which judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every item that would keep a configuration open, and it is empty.
 
 ## Use
 
@@ -91,7 +46,15 @@ make run        # builds the netlists, the layout and the logic, then runs the w
 bash .ci/run    # installs what is missing, then runs make check
 ```
 
-`make check` builds everything from source, runs the tcltest suite (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Two targets run outside CI: `make crossings` runs the benches at the crossings of supply and passives against process (recorded in `doc/design_notes.rst`), and `make layout-png` writes the layout picture.
+`make check` builds everything from source, runs the tcltest suite (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. These targets run outside CI:
+
+| Target | Runs | Time |
+|---|---|---|
+| `make iip3` | two-tone bench at tt on the extracted core, three powers, `benches/records.toml` | about 15 min on one core |
+| `make datasheet` | gain, S11 and NF curves at the five corners, and the plots of `doc/datasheet.rst` from them and from the last sign-off run | 30 s on 8 cores |
+| `make flow` | the OpenROAD flow of the calibration logic in `build/flow`, which CI runs as the flow bench | 1.5 min on 2 cores |
+| `make crossings` | the benches at the crossings of supply and passives against process, recorded in `doc/design_notes.rst` | not timed |
+| `make layout-png` | the layout picture | seconds |
 
 ## Layout of the repository
 
@@ -100,9 +63,11 @@ bash .ci/run    # installs what is missing, then runs make check
 | xschem | leaf cells lna_core, bias_dac, replica, comparator and buffer, and the parent sheet knivel_core of the drawn core |
 | layout | the Magic Tcl scripts of knivel_core and of its bias array |
 | spice | hand-written levels above the cells: the coil model, knivel_analog and the top level knivel |
+| model | the Verilog-A model of the calibrated LNA |
 | rtl, synth | the trim search logic in SystemVerilog, and its synthesis to kit-cell SPICE |
-| benches | ngspice decks ac, sp, noise, trim, untrimmed, whole, core_ratio and full_code, the shared sources, trim search and fixture, the logic bench command, and the crossings configuration |
-| meas | Tcl measurement of tone gain, S11, stability and calibration clocks |
+| flow | the OpenROAD flow script, its configuration, SDC and timing script for the logic |
+| benches | ngspice decks ac, sp, noise, trim, untrimmed, whole, core_ratio, full_code, iip3 and curves, the decks of the model bench, the shared sources, trim search and fixture, the command benches of the model, the logic and the flow, and the crossings and records configurations |
+| meas | Tcl measurement of tone gain, S11, stability, calibration clocks, IIP3, the flow's reports and the model fit |
 | tests | tcltest cases for the measurement code, the Icarus benches of the logic, and the planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes, the layout picture and its generator |
+| doc | datasheet, design review, design notes, the plots and the layout picture, and the plot script and layout picture generator |
