@@ -21,25 +21,10 @@ proc knivel::iip3::window {time} {
     variable low
     variable high
 
+    if {[catch {knivel::measure::even_step $time} step]} {
+        fail $step
+    }
     set count [llength $time]
-    if {$count < 2} {
-        fail "fewer than two samples"
-    }
-    set start [lindex $time 0]
-    set step [expr {([lindex $time end] - $start) / ($count - 1)}]
-    if {!($step > 0)} {
-        fail "time does not increase"
-    }
-
-    # Allow a deviation from the even grid of 1e-8 of the time itself, because wrdata
-    # rounds the time to the digits that it prints.
-    set i 0
-    foreach t $time {
-        if {abs($t - ($start + $i * $step)) > 1e-3 * $step + 1e-8 * abs($t)} {
-            fail "time is not evenly spaced at sample $i (t = $t s, step [format %.6g $step] s)"
-        }
-        incr i
-    }
 
     set highest [expr {2.0 * $high - $low}]
     if {$step > 0.25 / $highest} {

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval knivel::measure {
-    namespace export read_wrdata tone_amplitude gain_db s11_db worst_s11_db mu least_mu \
+    namespace export read_wrdata even_step tone_amplitude gain_db s11_db worst_s11_db mu least_mu \
         rising_crossings count_rises_between
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -115,6 +115,29 @@ proc knivel::measure::read_wrdata {path columns} {
 
 # TONE AND GAIN
 
+# Returns the step of an evenly sampled record. A deviation from the even grid of 1e-8 of
+# the time itself is allowed, because wrdata rounds the time to the digits that it prints.
+proc knivel::measure::even_step {time} {
+    set count [llength $time]
+    if {$count < 2} {
+        fail "fewer than two samples"
+    }
+    set start [lindex $time 0]
+    set step [expr {([lindex $time end] - $start) / ($count - 1)}]
+    if {!($step > 0)} {
+        fail "time does not increase"
+    }
+    set i 0
+    foreach t $time {
+        if {abs($t - ($start + $i * $step)) > 1e-3 * $step + 1e-8 * abs($t)} {
+            fail "time is not evenly spaced at sample $i (t = $t s, step [format %.6g $step] s)"
+        }
+        incr i
+    }
+    return $step
+}
+
+
 # Fits a sine, a cosine and an offset by least squares over the last whole number of
 # periods, and returns the peak amplitude.
 proc knivel::measure::tone_amplitude {time values frequency} {
@@ -122,24 +145,8 @@ proc knivel::measure::tone_amplitude {time values frequency} {
     if {$count != [llength $values]} {
         fail "tone: [llength $values] values for $count time points"
     }
-    if {$count < 2} {
-        fail "tone: fewer than two samples"
-    }
-    set start [lindex $time 0]
-    set step [expr {([lindex $time end] - $start) / ($count - 1)}]
-    if {$step <= 0} {
-        fail "tone: time does not increase"
-    }
-
-    # Allow a deviation from the even grid of 1e-8 of the time itself, because wrdata
-    # prints nine significant digits and late samples lose resolution.
-    set i 0
-    foreach t $time {
-        set deviation [expr {abs($t - ($start + $i * $step))}]
-        if {$deviation > 1e-3 * $step + 1e-8 * abs($t)} {
-            fail "tone: time is not evenly spaced at sample $i (t = $t s, step $step s)"
-        }
-        incr i
+    if {[catch {even_step $time} step]} {
+        fail "tone: $step"
     }
 
     set period [expr {1.0 / $frequency}]
