@@ -284,7 +284,7 @@ Each figure is wall time on this machine, one ngspice thread a run. Since the be
      - ``make signoff``
    * - whole of CI on 8 cores
      - 30 min
-     - 12 min 47 s, 83 CPU minutes
+     - 15 min 58 s, 97 CPU minutes, with the model and the flow (12 min 47 s and 83 CPU minutes before them)
      - ``bash .ci/run`` in a clean clone with an empty HOME
 
 The whole bench first took 3 min 6 s at tt, over its budget, once trtol was tightened. We shortened the supply ramp to 0.2 µs, which brought it to 2 min 45 s. Moving the settled window to 2 µs after DONE added 1.6 µs of simulated time, and the extracted core added the rest.
