@@ -1,20 +1,8 @@
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
 set cases [file join $root tests cases meas]
 source [file join $root meas measure.tcl]
-
-set temporaryRoot [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporaryRoot knivel-meas-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-
-proc near {expected actual} {
-    lassign $expected value tolerance
-    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
-}
-customMatch near near
+make_scratch meas
 
 proc case {args} {
     file join $::cases {*}$args
@@ -65,42 +53,8 @@ proc write_tones {path frequency start step count signals} {
 
 # ENTRY SCRIPTS
 
-# Runs an entry script in a child tclsh with only the given SIGNOFF variables set, and
-# returns its exit status, standard output and standard error.
 proc run_entry {script settings} {
-    set saved [array get ::env SIGNOFF_*]
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    dict for {name value} $settings {
-        set ::env($name) $value
-    }
-
-    set output [file join $::scratch stdout.txt]
-    set errors [file join $::scratch stderr.txt]
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root meas $script] > $output 2> $errors
-    } message options]
-
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -code error "could not run $script: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set result [list status $status]
-    foreach {key path} [list stdout $output stderr $errors] {
-        set channel [open $path r]
-        dict set result $key [string trim [read $channel]]
-        close $channel
-    }
-    return $result
+    run_script [file join $::root meas $script] $settings
 }
 
 proc copy_case {name args} {
@@ -111,9 +65,4 @@ proc copy_case {name args} {
         file copy $path $directory
     }
     return $directory
-}
-
-proc finish {} {
-    cleanupTests
-    file delete -force $::scratch
 }

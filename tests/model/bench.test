@@ -1,41 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Runs the model bench in a child tclsh with only the given SIGNOFF variables set, and
-# returns its exit status, standard output and standard error.
 proc run_bench {settings} {
-    set saved [array get ::env SIGNOFF_*]
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    dict for {name value} $settings {
-        set ::env($name) $value
-    }
-
-    set output [file join $::scratch stdout.txt]
-    set errors [file join $::scratch stderr.txt]
-    set status [catch {
-        exec [info nameofexecutable] [file join $::root benches model.tcl] > $output 2> $errors
-    } message options]
-
-    foreach name [array names ::env SIGNOFF_*] {
-        unset ::env($name)
-    }
-    array set ::env $saved
-
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -code error "could not run the bench: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set result [list status $status]
-    foreach {key path} [list stdout $output stderr $errors] {
-        set channel [open $path r]
-        dict set result $key [string trim [read $channel]]
-        close $channel
-    }
-    return $result
+    run_script [file join $::root benches model.tcl] $settings
 }
 
 proc write_file {path text} {

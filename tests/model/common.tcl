@@ -1,19 +1,7 @@
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root meas model_fit.tcl]
-
-set temporaryRoot [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporaryRoot knivel-model-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-
-proc near {expected actual} {
-    lassign $expected value tolerance
-    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
-}
-customMatch near near
+make_scratch model
 
 # Each expected value within a fraction of itself, as a list of name, value and fraction.
 proc within {expected actual} {
@@ -176,9 +164,4 @@ proc replace_in_file {path old new} {
     set channel [open $path w]
     puts -nonewline $channel [string replace $text $index [expr {$index + [string length $old] - 1}] $new]
     close $channel
-}
-
-proc finish {} {
-    cleanupTests
-    file delete -force $::scratch
 }
