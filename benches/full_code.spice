@@ -5,13 +5,13 @@
 .include $ROOT/benches/sources.spice
 
 * DEVICE UNDER TEST
-xinput 0 rfin board_input
-xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
-xmixer rfout mixer_input
+xinput 0 rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout vss mixer_input
 
 .control
 op
-let supply = v(vdd)
+let supply = v(supply)
 
 * FULL CODE
 alter vb4 dc = $&supply
@@ -21,7 +21,7 @@ alter vb1 dc = $&supply
 alter vb0 dc = $&supply
 alter vhalf dc = $&supply
 tran 1n 300n
-let last = length(v(vdd)) - 1
+let last = length(v(supply)) - 1
 let idd_ma = -1000*i(vdd)[last]
 let core_ma = 1000*i(l.xdut.xcoils.xsource.l1)[last]
 echo "idd_ma = $&idd_ma"

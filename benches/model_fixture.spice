@@ -5,21 +5,23 @@
 .model lna knivel $PARAMETERS
 
 * SOURCE AND MODEL
-vdd vdd 0 {vdd}
+vdd supply 0 {vdd}
+xpackage supply supply vdd vddrep vss package
 vsource emf 0 dc 0 ac 1
 rsource emf port 50 noisy=0
-xinput port rfin board_input
-nlna rfin rfout vdd 0 lna
-xmixer rfout mixer_input
+xinput port rfin vss board_input
+nlna rfin rfout vdd vss lna
+xmixer rfout vss mixer_input
 
 * PORTS AND MODEL
-vsp_vdd sp_vdd 0 {vdd}
+vsp_vdd sp_supply 0 {vdd}
+xsp_package sp_supply sp_supply sp_vdd sp_vddrep sp_vss package
 vport1 sp_port 0 dc 0 ac 1 portnum 1 z0 50
-xsp_input sp_port sp_rfin board_input
-nsp sp_rfin sp_rfout sp_vdd 0 lna
-xsp_mixer sp_rfout mixer_input
+xsp_input sp_port sp_rfin sp_vss board_input
+nsp sp_rfin sp_rfout sp_vdd sp_vss lna
+xsp_mixer sp_rfout sp_vss mixer_input
 cport2 sp_rfout sp_p2 100p
-vport2 sp_p2 0 dc 0 portnum 2 z0 50
+vport2 sp_p2 sp_vss dc 0 portnum 2 z0 50
 
 .control
 pre_osdi knivel.osdi

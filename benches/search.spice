@@ -3,7 +3,7 @@
 
 .control
 op
-let level = v(vdd)
+let level = v(supply)
 set supply = "$&level"
 set code = 0
 set half = 0
@@ -33,7 +33,7 @@ while $step < 6
   tran 0.1n 100n
 
   * REPLICA RESISTOR CHECK
-  let rrep = (v(vdd)[0] - v(xdut.rep)[0])/i(vrepsense)[0]
+  let rrep = (v(vddrep)[0] - v(xdut.rep)[0])/i(vrepsense)[0]
   echo "rrep = $&rrep"
   if rrep < $rrep_low
     set rrep_low = "$&rrep"

@@ -1,9 +1,10 @@
-* Supply, reference, trim code and comparator clock sources of the small-signal benches
+* Supply, package, reference, trim code and comparator clock sources of the small-signal benches
 
-* SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-vrepsense vdd vddrep 0
-vreference vdd vrefsource dc 0.5
+* SUPPLY, PACKAGE AND REFERENCE
+vdd supply 0 {vdd}
+vrepsense supply repsupply 0
+xpackage supply repsupply vdd vddrep vss package
+vreference supply vrefsource dc 0.5
 rreference vrefsource vref 1k
 
 * TRIM CODE SOURCES
@@ -17,4 +18,3 @@ vhalf half 0 0
 * COMPARATOR CLOCK
 vclock clocksource 0 pulse(0 {vdd} 50n 1n 1n 48n 100n)
 rclock clocksource cmpclk 50
-

@@ -5,11 +5,11 @@
 
 * PORTS AND DEVICE UNDER TEST
 vport1 port 0 dc 0 ac 1 portnum 1 z0 50
-xinput port rfin board_input
-xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
-xmixer rfout mixer_input
+xinput port rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout vss mixer_input
 cport2 rfout p2 100p
-vport2 p2 0 dc 0 portnum 2 z0 50
+vport2 p2 vss dc 0 portnum 2 z0 50
 
 .include $ROOT/benches/search.spice
 
@@ -19,5 +19,11 @@ set wr_singlescale
 set wr_vecnames
 sp lin 1991 0.1g 20g
 wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* POORER GROUND
+* The paddle's downbonds are doubled for the stability margin, after the same search.
+alter l.xpackage.lvss = 0.2n
+sp lin 1991 0.1g 20g
+wrdata sparams_ground.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -4,9 +4,9 @@
 .include $ROOT/benches/fixture.spice
 
 * DEVICE UNDER TEST
-xinput 0 rfin board_input
-xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
-xmixer rfout mixer_input
+xinput 0 rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout vss mixer_input
 
 .include $ROOT/benches/search.spice
 
@@ -16,8 +16,8 @@ echo "rrep_change_pct = $rrep_change_pct"
 
 * CURRENT ERROR
 op
-let vref_drop = v(vdd) - v(vref)
-let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
+let vref_drop = v(vddrep) - v(vref)
+let rrep = (v(vddrep) - v(xdut.rep))/i(vrepsense)
 let core = i(l.xdut.xcoils.xsource.l1)
 let target = 8*vref_drop/rrep
 let current_error_pct = 100*(core/target - 1)

@@ -5,13 +5,13 @@
 .include $ROOT/benches/sources.spice
 
 * DEVICE UNDER TEST
-xinput 0 rfin board_input
-xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
-xmixer rfout mixer_input
+xinput 0 rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout vss mixer_input
 
 .control
 op
-let supply = v(vdd)
+let supply = v(supply)
 
 * HELD CODE
 * The code is the one that the search picks at tt, 1.62 V, without mismatch, and HALF is on as after DONE.
@@ -26,8 +26,8 @@ echo "code = $&held_code"
 
 * CURRENT ERROR
 op
-let vref_drop = v(vdd) - v(vref)
-let rrep = (v(vdd) - v(xdut.rep))/i(vrepsense)
+let vref_drop = v(vddrep) - v(vref)
+let rrep = (v(vddrep) - v(xdut.rep))/i(vrepsense)
 let core = i(l.xdut.xcoils.xsource.l1)
 let untrimmed_error_pct = 100*(core/(8*vref_drop/rrep) - 1)
 let core_ma = 1000*core

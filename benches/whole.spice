@@ -5,10 +5,11 @@
 .include $ROOT/build/rtl/knivel_sar.spice
 .include $ROOT/benches/fixture.spice
 
-* SUPPLY RAMP AND REFERENCE
-vdd vdd 0 pwl(0 0 0.2u {vdd})
-vrepsense vdd vddrep 0
-vreference vdd vrefsource dc 0.5
+* SUPPLY RAMP, PACKAGE AND REFERENCE
+vdd supply 0 pwl(0 0 0.2u {vdd})
+vrepsense supply repsupply 0
+xpackage supply repsupply vdd vddrep vss package
+vreference supply vrefsource dc 0.5
 rreference vrefsource vref 1k
 
 * CLOCK AND EARLY RESET RELEASE
@@ -20,11 +21,11 @@ rreset resetsource rst_n 50
 * TONE AT -36 DBM AVAILABLE, FROM 6.7 US
 vsource src_emf 0 dc 0 sin(0 10m 2.44g 6.7u)
 rsource src_emf port 50
-xinput port rfin board_input
-xdut vdd 0 vddrep rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
-xmixer rfout mixer_input
+xinput port rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
+xmixer rfout vss mixer_input
 
-.save v(vdd) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)
+.save v(supply) v(vdd) v(vddrep) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)
 .save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.half)
 .save v(xdut.xanalog.rep) i(l.xdut.xanalog.xcoils.xsource.l1) i(vrepsense)
 
@@ -37,7 +38,7 @@ set wr_vecnames
 * because looser steps let the kit flops lose a bit of the search at ff.
 option trtol=1
 tran 10p 6.72u 0 1n
-let supply = v(vdd)[length(v(vdd)) - 1]
+let supply = v(supply)[length(v(supply)) - 1]
 let threshold = supply/2
 meas tran done_time when v(done)=$&threshold rise=1
 wrdata edges.txt v(clk) v(rst_n) v(done)
@@ -52,8 +53,8 @@ if done_time < 3.6u
   meas tran idd_average avg i(vdd) from=$&window_start to=$&window_stop
   meas tran core_average avg i(l.xdut.xanalog.xcoils.xsource.l1) from=$&window_start to=$&window_stop
   meas tran replica_average avg i(vrepsense) from=$&window_start to=$&window_stop
-  let drop = v(vdd) - v(xdut.xanalog.rep)
-  let reference = v(vdd) - v(vref)
+  let drop = v(vddrep) - v(xdut.xanalog.rep)
+  let reference = v(vddrep) - v(vref)
   meas tran drop_average avg drop from=$&window_start to=$&window_stop
   meas tran reference_average avg reference from=$&window_start to=$&window_stop
   let idd_ma = -1000*idd_average

@@ -5,8 +5,8 @@
 * DRAWN CORE AND COILS
 xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP knivel_core
 xcoils SRC OUT VDD VSS knivel_coils
-xtune OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=1.9
+xtune OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.3
 
 * TRIM LOOP
 xcomparator VDD VSS CMPCLK REP VREF CMP comparator
@@ -20,6 +20,8 @@ xcasbypass VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xbuffer VDD VSS OUT RFOUT VBIAS buffer
 
 * SUPPLY DECOUPLING
+* 40 pF in all, half of it through 8 ohm, which damps the supply bond wire's resonance with
+* the decoupling near 0.8 GHz from about 270 ohm to under 20 ohm.
 xdecouple0 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -28,4 +30,19 @@ xdecouple4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple5 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouple7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple8 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple9 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple10 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamping VDD DAMPED sky130_fd_pr__res_generic_po w=10 l=1.65
+xdamped0 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped1 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped2 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped3 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped4 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped5 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped6 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped7 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped8 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped9 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdamped10 DAMPED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends knivel_analog

@@ -10,18 +10,26 @@ proc figure {output name} {
 # SP
 
 # ngspice's own control language gives -16.560581 dB at 2.48 GHz and mu of 1.8778522
-# at 2.36 GHz for this case (see the log of tests/cases/meas/two_port.sp).
+# at 2.36 GHz for this case, and with the shunt resistor doubled mu of 1.4761350 at
+# 2.36 GHz and |S11| of 0.17135864 at 2.52 GHz, the top of the sweep, above the band
+# (see the log of tests/cases/meas/two_port.sp).
 test sp-case {figures of the two-port case} -body {
     set run [run_entry sp.tcl [list SIGNOFF_DIR [case sp]]]
     set output [dict get $run stdout]
     list [dict get $run status] [llength [split $output \n]] \
         [near {-16.560581 1e-4} [figure $output s11_max_db]] \
-        [near {1.8778522 1e-4} [figure $output mu_min]]
-} -result {0 2 1 1}
+        [near {1.8778522 1e-4} [figure $output mu_min]] \
+        [near {1.4761350 1e-4} [figure $output mu_min_ground]] \
+        [near {0.17135864 1e-4} [figure $output s11_peak_ground]]
+} -result {0 4 1 1 1 1}
 
 test sp-missing {no sparams.txt fails with no figure} -body {
     run_entry sp.tcl [list SIGNOFF_DIR [copy_case sp_missing]]
 } -match glob -result {status 1 stdout {} stderr {sp: */sp_missing/sparams.txt: file not found}}
+
+test sp-no-ground {no sparams_ground.txt fails with no figure} -body {
+    run_entry sp.tcl [list SIGNOFF_DIR [case sp_no_ground]]
+} -match glob -result {status 1 stdout {} stderr {sp: */sp_no_ground/sparams_ground.txt: file not found}}
 
 # The sp case with one field of S21 turned to nan
 test sp-nan {a nan field fails with no figure} -body {
