@@ -26,3 +26,9 @@ if {[catch {knivel::measure::flow_figures $work} figures]} {
 puts "route_violations = [dict get $figures route_violations]"
 puts [format "setup_slack_ns = %.4f" [dict get $figures setup_slack_ns]]
 puts [format "hold_slack_ns = %.4f" [dict get $figures hold_slack_ns]]
+
+# The setup slack above is that of the comparator clock gate's latch, which OpenSTA gives zero
+# slack while it borrows. These give the borrow, the window left and the flip-flop paths' slack.
+puts [format "latch_borrow_ns = %.4f" [dict get $figures latch_borrow_ns]]
+puts [format "latch_window_ns = %.4f" [dict get $figures latch_window_ns]]
+puts [format "flop_setup_slack_ns = %.4f" [dict get $figures flop_setup_slack_ns]]

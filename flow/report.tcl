@@ -28,3 +28,41 @@ report_checks -path_delay max -group_path_count 3 -format end >> $report
 report_checks -path_delay min -group_path_count 3 -format end >> $report
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} >> $report
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} >> $report
+
+# LATCH BORROWING
+# OpenSTA gives a path that borrows into a latch zero slack, so the worst setup slack above
+# reads 0 whatever the margin. Report each latch's borrowing path in full, whose "actual time
+# borrow" and "max time borrow" lines give the borrow and the window that remains.
+set latches [all_registers -level_sensitive -data_pins]
+set channel [open $report a]
+puts $channel "begin latch borrowing [llength $latches]"
+close $channel
+if {[llength $latches] > 0} {
+    report_checks -path_delay max -to $latches -group_path_count [llength $latches] -endpoint_path_count 1 -format full -digits 4 >> $report
+}
+set channel [open $report a]
+puts $channel "end latch borrowing"
+close $channel
+
+# FLIP-FLOP PATHS
+# The worst setup slack over every endpoint but the latches. No timed path starts at the
+# comparator clock gate's latch, so each of these paths starts or ends at a flip-flop.
+set worst {}
+foreach path_end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+    if {[$path_end is_latch_check]} {
+        continue
+    }
+    set slack [get_property $path_end slack]
+    if {$worst eq "" || $slack < $worst} {
+        set worst $slack
+        set worst_endpoint [get_full_name [$path_end pin]]
+    }
+}
+set channel [open $report a]
+if {$worst eq ""} {
+    puts $channel "flip-flop worst slack max none"
+} else {
+    puts $channel [format "flip-flop worst slack max %.4f" $worst]
+    puts $channel "flip-flop worst endpoint $worst_endpoint"
+}
+close $channel

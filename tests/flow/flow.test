@@ -1,7 +1,5 @@
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. common.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
 set cases [file join $root tests cases flow]
 source [file join $root meas flow.tcl]
 
@@ -71,15 +69,88 @@ test corner-missing {a missing report fails} -body {
     corner_slacks [case timing absent.rpt] slow
 } -returnCodes error -match glob -result {*/absent.rpt: file not found}
 
+# LATCH BORROWING
+
+test borrow-known {the latch's borrow and remaining window of a real report, not the two-digit copy above the section} -body {
+    set latch [latch_borrow [case timing borrow.rpt] slow]
+    list [dict get $latch borrow] [near {49.0077 1e-9} [dict get $latch window]]
+} -result {1.3475 1}
+
+test borrow-two {the largest borrow and the least window over two latches} -body {
+    latch_borrow [case timing borrow_two.rpt] slow
+} -result {borrow 1.5 window 48.5}
+
+test borrow-other {a report of another corner fails} -body {
+    latch_borrow [case timing borrow.rpt] fast
+} -returnCodes error -match glob -result {*/borrow.rpt: not a report of corner fast}
+
+test borrow-no-section {a report without the latch section fails} -body {
+    latch_borrow [case timing borrow_no_section.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_no_section.rpt: 0 beginnings and 0 ends of the latch borrowing section, expected 1 each}
+
+test borrow-old-report {a report written before the section existed fails} -body {
+    latch_borrow [case timing slow.rpt] slow
+} -returnCodes error -match glob -result {*/slow.rpt: 0 beginnings and 0 ends of the latch borrowing section, expected 1 each}
+
+test borrow-cut {a section without its end fails} -body {
+    latch_borrow [case timing borrow_cut.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_cut.rpt: 1 beginnings and 0 ends of the latch borrowing section, expected 1 each}
+
+test borrow-no-latch {a section that names no latch fails} -body {
+    latch_borrow [case timing no_latch.rpt] slow
+} -returnCodes error -match glob -result {*/no_latch.rpt: the report names no latch}
+
+test borrow-count {a section with fewer blocks than latches fails} -body {
+    latch_borrow [case timing borrow_count.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_count.rpt: 1 blocks of time borrowing information for 2 latches}
+
+test borrow-no-max {a block without its max time borrow fails} -body {
+    latch_borrow [case timing borrow_no_max.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_no_max.rpt: 0 lines of max time borrow in a block of time borrowing information, expected 1}
+
+test borrow-garbled {a garbled borrow fails} -body {
+    latch_borrow [case timing borrow_garbled.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_garbled.rpt: unreadable line: actual time borrow                      1.34.75}
+
+test borrow-missing {a missing report fails} -body {
+    latch_borrow [case timing absent.rpt] slow
+} -returnCodes error -match glob -result {*/absent.rpt: file not found}
+
+# FLIP-FLOP PATHS
+
+test flop-known {the worst setup slack of every path but the latch's} -body {
+    flop_slack [case timing borrow.rpt] slow
+} -result 8.8365
+
+test flop-without-latch-section {the flip-flop line is read on its own} -body {
+    flop_slack [case timing borrow_no_section.rpt] slow
+} -result 8.8365
+
+test flop-other {a report of another corner fails} -body {
+    flop_slack [case timing borrow.rpt] fast
+} -returnCodes error -match glob -result {*/borrow.rpt: not a report of corner fast}
+
+test flop-no-line {a report without the flip-flop slack fails} -body {
+    flop_slack [case timing borrow_no_flop.rpt] slow
+} -returnCodes error -match glob -result {*/borrow_no_flop.rpt: 0 lines of flip-flop worst slack max, expected 1}
+
+test flop-none {a report where no flip-flop path was timed fails} -body {
+    flop_slack [case timing flop_garbled.rpt] slow
+} -returnCodes error -match glob -result {*/flop_garbled.rpt: unreadable line: flip-flop worst slack max none}
+
+test flop-old-report {a report written before the flip-flop line existed fails} -body {
+    flop_slack [case timing slow.rpt] slow
+} -returnCodes error -match glob -result {*/slow.rpt: 0 lines of flip-flop worst slack max, expected 1}
+
 # FIGURES
 
-test figures-slow-setup {setup worst at slow, hold worst at fast} -body {
+test figures-slow-setup {setup, borrow and flip-flop slack worst at slow; hold and window worst at fast} -body {
     flow_figures [case slow_setup]
-} -result {route_violations 0 setup_slack_ns 12.5 hold_slack_ns 0.21}
+} -result {route_violations 0 setup_slack_ns 12.5 hold_slack_ns 0.21 latch_borrow_ns 1.5 latch_window_ns 48.5 flop_setup_slack_ns 8.75}
 
-test figures-fast-setup {setup worst at fast, hold worst at slow} -body {
+test figures-fast-setup {setup, borrow and flip-flop slack worst at fast; hold and window worst at slow} -body {
     flow_figures [case fast_setup]
-} -result {route_violations 3 setup_slack_ns 7.5 hold_slack_ns 0.05}
+} -result {route_violations 3 setup_slack_ns 7.5 hold_slack_ns 0.05 latch_borrow_ns 2.0 latch_window_ns 48.75 flop_setup_slack_ns 7.25}
 
 test figures-no-fast {a work folder without the fast report fails} -body {
     flow_figures [case no_fast]
