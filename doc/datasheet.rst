@@ -444,6 +444,15 @@ The search logic runs through the kit's stock OpenROAD flow for sky130_fd_sc_hd 
    * - Worst setup slack, slow and fast corners (ns)
      - ≥ 0
      - 0.00
+   * - Time borrowed by the clock gate's enable latch, largest at slow and fast (ns)
+     - —
+     - 1.35
+   * - Borrowing window left to the latch, least at slow and fast (ns)
+     - —
+     - 49.01
+   * - Worst setup slack of the flip-flop paths, slow and fast corners (ns)
+     - —
+     - 8.84
    * - Worst hold slack, slow and fast corners (ns)
      - ≥ 0
      - 0.21
@@ -454,7 +463,28 @@ The search logic runs through the kit's stock OpenROAD flow for sky130_fd_sc_hd 
      - 0
      - 0
 
-The slow corner is the kit's ss_n40C_1v60 Liberty and the fast one ff_n40C_1v95. The kit has no view at 1.62 or 1.98 V, so these are the nearest. The setup slack of 0.00 ns is the path into the enable latch of the comparator clock gate, which borrows 1.35 ns of its 50 ns window, and OpenSTA gives a borrowing path zero slack. The worst flip-flop path keeps 8.8 ns at the slow corner.
+The slow corner is the kit's ss_n40C_1v60 Liberty and the fast one ff_n40C_1v95. The kit has no view at 1.62 or 1.98 V, so these are the nearest. The setup slack of 0.00 ns is the path into the enable latch of the comparator clock gate, and OpenSTA gives a borrowing path zero slack. The three rows below it are printed by the flow bench and have no limit. The window left is OpenSTA's max time borrow less the time borrowed, and the flip-flop paths are every path but the latch's.
+
+.. list-table:: Latch and flip-flop paths at each corner (``signoff sim signoff/knivel.toml flow`` on commit 436264f)
+   :header-rows: 1
+
+   * - Corner
+     - Time borrowed (ns)
+     - Max time borrow (ns)
+     - Window left (ns)
+     - Worst flip-flop setup slack (ns)
+   * - slow
+     - 1.35
+     - 50.36
+     - 49.01
+     - 8.84
+   * - fast
+     - 0.41
+     - 50.24
+     - 49.83
+     - 9.85
+
+At both corners the worst flip-flop path runs from the code[4] flip-flop to its output port, against the 40 ns that the DAC and the replica are given to settle.
 
 Drawn core
 ----------
