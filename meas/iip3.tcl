@@ -42,21 +42,6 @@ proc knivel::iip3::window {time} {
     list [expr {$count - $samples}] $samples $step
 }
 
-# Single-bin DFT, the peak amplitude of one frequency over the window
-proc knivel::iip3::amplitude {values first samples step frequency} {
-    set omega [expr {2.0 * acos(-1.0) * $frequency * $step}]
-    set real 0.0
-    set imaginary 0.0
-    set n 0
-    foreach value [lrange $values $first [expr {$first + $samples - 1}]] {
-        set phase [expr {$omega * $n}]
-        set real [expr {$real + $value * cos($phase)}]
-        set imaginary [expr {$imaginary - $value * sin($phase)}]
-        incr n
-    }
-    expr {2.0 * hypot($real, $imaginary) / $samples}
-}
-
 # ONE POWER
 
 # Reads one record and returns the available power of each tone in dBm, from the EMF of
@@ -74,7 +59,7 @@ proc knivel::iip3::record {path} {
     set emf {}
     set source {}
     foreach frequency [list $low $high] {
-        set value [amplitude [dict get $data v(emf)] $first $samples $step $frequency]
+        set value [knivel::measure::bin_amplitude [dict get $data v(emf)] $first $samples $step $frequency]
         if {!($value > 0)} {
             fail "$name: no source tone at $frequency Hz"
         }
@@ -89,7 +74,7 @@ proc knivel::iip3::record {path} {
     set result [dict create power [expr {($lowPower + $highPower) / 2.0}] emf [lindex $emf 0]]
     foreach {key frequency} [list fundamental_lower $low fundamental_upper $high \
             im3_lower [expr {2.0 * $low - $high}] im3_upper [expr {2.0 * $high - $low}]] {
-        set value [amplitude [dict get $data v(rfout)] $first $samples $step $frequency]
+        set value [knivel::measure::bin_amplitude [dict get $data v(rfout)] $first $samples $step $frequency]
         if {!($value > 0)} {
             fail "$name: no output at $frequency Hz"
         }
@@ -178,24 +163,8 @@ proc knivel::iip3::intercept {records} {
 
 # RECORDS OF A RUN
 
-# Reads tones1.txt, tones2.txt and on, up to the highest number present, so that a gap
-# fails as a missing file.
 proc knivel::iip3::run_records {directory} {
-    set last 0
-    foreach path [glob -nocomplain -directory $directory -tails tones*.txt] {
-        if {![regexp {^tones([1-9][0-9]*)\.txt$} $path -> index]} {
-            fail "$path: not a record name of the form tonesN.txt"
-        }
-        set last [expr {max($last, $index)}]
-    }
-    if {$last == 0} {
-        fail "$directory: no two-tone records (tones1.txt and on)"
-    }
-    set records {}
-    for {set index 1} {$index <= $last} {incr index} {
-        lappend records [record [file join $directory tones$index.txt]]
-    }
-    return $records
+    lmap path [knivel::measure::numbered_records $directory tones two-tone] {record $path}
 }
 
 proc knivel::iip3::main {} {

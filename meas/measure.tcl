@@ -1,8 +1,8 @@
 package require Tcl 8.6
 
 namespace eval knivel::measure {
-    namespace export read_wrdata even_step tone_amplitude gain_db s11_db worst_s11_db mu least_mu \
-        rising_crossings count_rises_between
+    namespace export read_wrdata even_step numbered_records bin_amplitude tone_amplitude gain_db s11_db \
+        worst_s11_db mu least_mu rising_crossings count_rises_between
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -137,6 +137,40 @@ proc knivel::measure::even_step {time} {
     return $step
 }
 
+# Returns the paths of STEM1.txt, STEM2.txt and on in a folder, up to the highest number
+# present, so that a gap fails as a missing file when the records are read.
+proc knivel::measure::numbered_records {directory stem kind} {
+    set last 0
+    foreach path [glob -nocomplain -directory $directory -tails $stem*.txt] {
+        if {![regexp "^${stem}(\[1-9\]\[0-9\]*)\\.txt\$" $path -> index]} {
+            fail "$path: not a record name of the form ${stem}N.txt"
+        }
+        set last [expr {max($last, $index)}]
+    }
+    if {$last == 0} {
+        fail "$directory: no $kind records (${stem}1.txt and on)"
+    }
+    set paths {}
+    for {set index 1} {$index <= $last} {incr index} {
+        lappend paths [file join $directory $stem$index.txt]
+    }
+    return $paths
+}
+
+# Single-bin DFT, the peak amplitude of one frequency over the window
+proc knivel::measure::bin_amplitude {values first samples step frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency * $step}]
+    set real 0.0
+    set imaginary 0.0
+    set n 0
+    foreach value [lrange $values $first [expr {$first + $samples - 1}]] {
+        set phase [expr {$omega * $n}]
+        set real [expr {$real + $value * cos($phase)}]
+        set imaginary [expr {$imaginary - $value * sin($phase)}]
+        incr n
+    }
+    expr {2.0 * hypot($real, $imaginary) / $samples}
+}
 
 # Fits a sine, a cosine and an offset by least squares over the last whole number of
 # periods, and returns the peak amplitude.

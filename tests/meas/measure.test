@@ -126,6 +126,18 @@ test tone-coarse {fewer than 8 samples a period fails} -body {
     tone_amplitude [dict get $data time] [dict get $data v(s1)] 2.44e9
 } -returnCodes error -match glob -result {tone: step * gives fewer than 8 samples a period at 2.44e9 Hz}
 
+# 25 ns at 10 ps holds 61 periods of 2.44 GHz and 62 of 2.48 GHz, so the neighbour and the
+# offset leave the bin, and the samples before the window do not count.
+test bin-amplitude {one bin over a window of whole periods} -body {
+    set pi [expr {acos(-1.0)}]
+    set values [lrepeat 100 5.0]
+    for {set i 0} {$i < 2500} {incr i} {
+        set t [expr {$i * 1e-11}]
+        lappend values [expr {0.3 + 0.25 * sin(2.0 * $pi * 2.44e9 * $t + 0.4) + 0.1 * sin(2.0 * $pi * 2.48e9 * $t)}]
+    }
+    bin_amplitude $values 100 2500 1e-11 2.44e9
+} -match near -result {0.25 1e-9}
+
 test gain-no-tone {a silent source fails} -body {
     set path [write_tones [file join $scratch silent.txt] 2.44e9 0.0 1e-11 500 {{0.0 0.0 0.0} {0.0 0.1 0.0}}]
     set data [read_wrdata $path {time real v(s1) real v(s2) real}]
