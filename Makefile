@@ -101,6 +101,12 @@ crossings: all
 iip3: all
 	signoff sim benches/records.toml iip3 --corner $(TYPICAL) --samples 0 --out build/iip3 | tee build/iip3.log
 
+# INPUT COMPRESSION POINT
+# Runs outside CI at typical on the extracted core, and its result is recorded.
+.PHONY: p1db
+p1db: all
+	signoff sim benches/records.toml p1db --corner $(TYPICAL) --samples 0 --out build/p1db | tee build/p1db.log
+
 # DATASHEET PLOTS
 # Curves come from their own runs, and the trim histogram from the last sign-off run in build/signoff/knivel.
 CORNERS := tt_027C_1v80,ss_m20C_1v62,ss_085C_1v62,ff_m20C_1v98,ff_085C_1v98
