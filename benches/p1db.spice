@@ -18,7 +18,8 @@ set wr_singlescale
 set wr_vecnames
 
 * The comparator clock is held low from here, as the logic holds it after DONE, because
-* its 10 MHz kickback would put sidebands beside the tone, inside the 40 MHz bin.
+* its 10 MHz kickback would put sidebands beside the tone that the 25 ns window cannot
+* separate from it.
 alter @vclock[pulse] = [ 0 0 50n 1n 1n 48n 100n ]
 
 * POWER STEPS

@@ -9,7 +9,7 @@ proc figure {output name} {
 
 # SYNTHETIC RUNS
 
-# The output is a cubic y = a1*x - a3*x^3 of half the EMF, x = E/2*sin(wt), plus a level
+# The output is a cubic y = a1*x - a3*x^3 of half the EMF, x = E/2*sin(wt + 0.7), plus a level
 # and a second harmonic. Its tone is a1*x - 0.75*a3*x^3, so with a1 = 6 the gain is
 # 20*log10(6*(1 - k*10^(P/10))) at an available power of P dBm, where k = 0.75*a3/a1*0.1.
 # k = 5.4504 puts the true 1 dB point at -17.0 dBm, and a3 = 436.03.
