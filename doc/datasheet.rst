@@ -276,6 +276,62 @@ The slopes over the three powers are 0.99 for the fundamental and 3.06 for the u
 
 The model's IIP3 comes from its third-order transconductance alone and is −2.07 dBm at tt, 3.3 dB above the transistors. The model carries only the curvature of M1 from a DC sweep of its gate. We did not separate the rest of the difference between the cascode, the follower and effects that a DC sweep cannot show. Linearity records made with the model are therefore optimistic by about 3 dB at tt.
 
+The p1db target drives one tone at 2.44 GHz at tt on the extracted core, at 13 powers from −40 to −8 dBm, with the comparator clock held low and an ideal supply (``make p1db``, about 10 minutes on one core). Each power runs a 75 ns transient at a maximum step of 5 ps, and the gain from the source EMF to RFOUT is read on the last 25 ns, 61 periods of the tone. The input 1 dB compression point is the power at which the gain falls 1 dB below its value at −40 dBm, interpolated linearly in dB between the two powers around it. The table gives each power's figures from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available power (dBm)
+     - Gain (dB)
+     - Change from −40 dBm (dB)
+   * - −40.006
+     - 16.76
+     - 0.00
+   * - −30.006
+     - 16.74
+     - −0.02
+   * - −24.006
+     - 16.67
+     - −0.09
+   * - −22.006
+     - 16.60
+     - −0.16
+   * - −20.006
+     - 16.49
+     - −0.27
+   * - −18.006
+     - 16.28
+     - −0.48
+   * - −17.006
+     - 16.11
+     - −0.66
+   * - −16.006
+     - 15.86
+     - −0.90
+   * - −15.006
+     - 15.52
+     - −1.24
+   * - −14.006
+     - 15.08
+     - −1.68
+   * - −12.006
+     - 13.98
+     - −2.78
+   * - −10.006
+     - 12.66
+     - −4.11
+   * - −8.006
+     - 11.16
+     - −5.60
+
+The gain reaches 15.76 dB, 1 dB below its value at −40 dBm, between −16.0 and −15.0 dBm, which puts the input 1 dB compression point at −15.72 dBm. The powers read 0.006 dB below their settings, because the record is interpolated linearly onto its 10 ps grid. The gain takes the same loss at the source and at the output, so it does not move.
+
+We checked the window at −8 dBm with a 100 ns transient that keeps the whole record. A large tone lifts the DC level of RFOUT by about 0.19 V, which the mixer model's 1 kΩ and 10 pF follow with a time constant of about 12 ns.
+
+- The gain read after 50 ns lies 0.007 dB above the gain read after 75 ns.
+- The gain read after 25 ns still lies 0.055 dB above it, which is why the bench waits 50 ns.
+- A maximum step of 2.5 ps moves the gain read after 50 ns by 0.0004 dB.
+
 Model
 -----
 
@@ -468,5 +524,6 @@ Limits of these figures
 
 - ngspice has no periodic noise analysis. The noise figure comes from .noise at the calibrated operating point, with the logic idle.
 - IIP3 on transistors is recorded at tt alone. The other corners have only the model's figure.
+- The input compression point is recorded at tt alone, on the extracted core with an ideal supply.
 - The strap widths of the drawn core were not checked against an electromigration limit.
 - The flow extracts the logic's parasitics once, with nominal RC, for both timing corners.
