@@ -78,6 +78,11 @@ run: all
 # CROSSINGS
 # Runs outside CI at the crossings that the supply and passive ranges allow, recorded in doc/design_notes.rst.
 CROSSING_BENCHES := ac sp noise trim whole
+
+# The crossings where the search picks its highest and lowest code without mismatch, which
+# also get the trim bench's mismatch run at their own supply.
+HIGHEST_CODE := ss_m20C_1v62_rc_low
+LOWEST_CODE := ff_085C_1v98_rc_high
 CROSSINGS := build/crossings
 
 .PHONY: crossings
@@ -93,6 +98,10 @@ crossings: all
 	  --out $(CROSSINGS)/passives | tee $(CROSSINGS)/passives.log || status=1; \
 	signoff sim benches/crossings.toml full_code --samples 0 --corner ff_m20C_1v98 --schematic \
 	  --out $(CROSSINGS)/full_code | tee $(CROSSINGS)/full_code.log || status=1; \
+	signoff sim benches/crossings.toml trim --samples 30 --corner $(HIGHEST_CODE) \
+	  --out $(CROSSINGS)/highest_code | tee $(CROSSINGS)/highest_code.log || status=1; \
+	signoff sim benches/crossings.toml trim --samples 30 --corner $(LOWEST_CODE) --at vdd=1.98 \
+	  --out $(CROSSINGS)/lowest_code | tee $(CROSSINGS)/lowest_code.log || status=1; \
 	exit $$status
 
 # IIP3

@@ -15,7 +15,8 @@ xmixer rfout vss mixer_input
 .control
 echo "code = $code"
 ac lin 9 2.40g 2.48g
-let gain = db(2*v(rfout)/v(emf))
+* The mixer input sits on the die, so the gain is read against the die's VSS.
+let gain = db(2*(v(rfout) - v(vss))/v(emf))
 meas ac gain_db find gain at=2.44g
 .endc
 .end

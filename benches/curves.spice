@@ -21,14 +21,14 @@ set wr_vecnames
 * S11 is taken at the port against 50 ohm with the mixer load in place, so it can differ
 * from the sp bench, whose second port loads RFOUT, by a few tenths of a dB.
 ac lin 91 2.0g 2.9g
-let gain_db = db(2*v(rfout)/v(emf))
+let gain_db = db(2*(v(rfout) - v(vss))/v(emf))
 let impedance = 50*v(port)/(v(emf) - v(port))
 let s11_db = db((impedance - 50)/(impedance + 50))
 wrdata gain.txt gain_db s11_db
 meas ac gain_2g44_db find gain_db at=2.44g
 
 * NOISE FIGURE
-noise v(rfout) vsource lin 91 2.0g 2.9g
+noise v(rfout,vss) vsource lin 91 2.0g 2.9g
 setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*boltz*290*50))
 wrdata noise.txt nf_db

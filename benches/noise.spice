@@ -20,7 +20,7 @@ rplain plain 0 1k
 
 .control
 echo "code = $code"
-noise v(rfout) vsource lin 1 2.44g 2.44g
+noise v(rfout,vss) vsource lin 1 2.44g 2.44g
 let nf = 10*log10(1 + inoise_spectrum^2/(4*boltz*290*50))
 echo "nf_db = $&nf"
 

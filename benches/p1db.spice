@@ -6,9 +6,9 @@
 * TONE AND DEVICE UNDER TEST
 vtone emf 0 dc 0 sin(0 0 2.44g)
 rsource emf port 50 noisy=0
-xinput port rfin board_input
-xdut vdd 0 vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
-xmixer rfout mixer_input
+xinput port rfin vss board_input
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xmixer rfout vss mixer_input
 
 .include $ROOT/benches/search.spice
 

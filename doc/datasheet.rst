@@ -22,9 +22,13 @@ Operating conditions
    * - Clock CLK
      - 10 MHz
    * - Source
-     - 50 Ω, through a 10 pF DC block and Lg of 10.8 nH with a Q of 30
+     - 50 Ω on the board, through a 10 pF DC block and Lg of 10.7 nH with a Q of 30
+   * - Package
+     - VDD and VDDREP each through its own bond wire of 1 nH and 0.1 Ω from the board's supply, VSS through 0.1 nH of paddle downbonds to the board's ground
+   * - Pad
+     - 50 fF at RFIN on the die, returned to VSS
    * - Load on RFOUT
-     - mixer input, 200 fF in parallel with 1 kΩ at 2.44 GHz
+     - mixer input on the die, 200 fF in parallel with 1 kΩ at 2.44 GHz, returned to VSS
    * - Corners simulated
      - tt at 1.8 V and 27 C, ss with high R and C at 1.62 V and −20 C or 85 C, ff with low R and C at 1.98 V and −20 C or 85 C
 

@@ -66,6 +66,23 @@ Short in the bias cell's wiring channel
 Wire loads against the estimates
    The estimated loads of the first cut were too small. Extracted, PGATE carries 154 fF against 20 fF, VBIAS 79 fF against 20 fF and RFG 37 fF against 10 fF. PGATE and VBIAS settle within the 25 clocks of the settle count, and the whole bench, which simulates the extraction, gives 32 clocks at every corner. The estimates left the sheets when the layout took their place.
 
+Package
+-------
+
+The figures in this section come from ``signoff sim signoff/knivel.toml`` runs of the ac, sp and noise benches on the extracted core, in the package fixture, each on an edited copy of the project where a note names a change that was not kept.
+
+Gain lost through the supply bond wire
+   Every bench first fed VDD from an ideal source and tied VSS to the bench's ground. The tank returned its MIM to VSS while Lout and the damping resistor went to VDD, so the tank's circulating current closed through the 14.6 pF of supply decoupling, and design review finding D1 records 9.5 dB of gain at ff, 85 C, 1.98 V once VDD came through one bond wire. Every deck now feeds the IP through the package subcircuit of ``benches/fixture.spice``, the tuning MIM goes from OUT to VDD beside Lout and the damping resistor, and the decoupling is 40 pF. The gain at ff, 85 C, 1.98 V came back to 15.03 dB against 15.1 dB with the ideal supply.
+
+Supply resonance with plain decoupling
+   With 40 pF of plain MIM between VDD and VSS, mu fell to 0.90 at 0.77 GHz at tt, where the bond wire and the decoupling resonate. By hand calculation the supply impedance peaks near 270 Ω there, a Q of about 50, since only the wire's 0.1 Ω damps it. Half of the decoupling now returns through an 8 Ω res_generic_po resistor (10 by 1.65 µm), which takes the peak under 20 Ω. mu at tt came back to 1.39, limited at 20 GHz as before. Damped halves of 16 and 11 MIMs, through 4.8 and 2.9 Ω, gave the same mu, and we kept 40 pF in all.
+
+Match with the downbond in the degeneration
+   The paddle's 0.1 nH adds to Ls in the input loop. With Lg at 10.8 nH the input's series resonance sat near 2.415 GHz, and the worst S11 in the band was −20.3 dB at ss, 85 C, 1.62 V. Ls at 0.9 nH lowered Re(Zin) and gave −17.6 dB there, so we kept Ls and moved the board's Lg. 10.4 and 11.2 nH gave −19.9 and −16.2 dB at the same corner, and 10.7 nH gives −21.6 dB at the worst corner.
+
+Gain margin at ff, 85 C
+   In the package the gain at ff, 85 C, 1.98 V read 15.04 dB, too close to the 15 dB that we hold in the package for a quantisation step of the trim to move it below. The tank's damping resistor went from 1.9 to 2.3 µm of res_high_po_5p73 (175 to 198 Ω), which raised the gain there to 15.58 dB and at ss, −20 C, 1.62 V from 17.17 to 17.72 dB, with S11 and mu unchanged within 0.1 dB and 0.001.
+
 Benches
 -------
 

@@ -178,3 +178,79 @@ The first cut was read as built and its held corners and crossings were run. The
      - A third-order term in the model's transconductance, fitted from a DC sweep of the core's gate.
      - The model bench's IIP3 at tt against the recorded iip3 run (``make iip3``).
      - Done. The model gives −2.07 dBm at tt and the transistors −5.37 dBm, so the model is 3.3 dB optimistic, as the datasheet states.
+
+Fourth review
+-------------
+
+The signed-off design was run on cases that its own sign-off did not make: a packaged supply and ground, a single-tone compression sweep, a mismatch run with another seed and one at a crossing. The plan for the gain step, the second channel and the standby was then read by one more reviewer, who worked it by hand calculation. D1 to D5 bear on the design as it stands and are built. B1 to B5 bear on the gain step and the second channel, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 24 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The tank returned its MIM to VSS while Lout and the damping resistor went to VDD, so the tank's current closed through the supply decoupling. Fed through one 1 nH, 0.1 Ω bond wire, the extracted design gave 12.0 dB of gain at tt and 9.5 dB at ff, 85 C, 1.98 V, under the specification's 10 dB.
+     - high
+     - Every deck feeds the IP through the package subcircuit of the fixture, with a bond wire on VDD and on VDDREP. The tuning MIM goes from OUT to VDD, the buffer's drain returns there too, and 40 pF of decoupling sits between VDD and VSS, half of it damped (design notes, Package).
+     - Rows gain, s11, nf, stability, function and function_typical at every corner in the package fixture, sign-off run.
+     - GAIN_STATUS
+   * - D2
+     - At ss, −20 C, 1.62 V with low R and C the search picked code 29, and 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short.
+     - medium
+     - The DAC leg switches were too narrow and dropped up to 0.6 V at that crossing, which took the upper legs out of saturation. The switches are 4 µm wide and the base is 17 units, which centres the codes (design notes, Trim range at the crossings).
+     - Codes printed by the trim and whole benches at every corner (sign-off run) and crossing (``make crossings``), and the trim bench's mismatch run at the crossings of highest and lowest code.
+     - CODE_STATUS
+   * - D3
+     - Recorded, not a fault. The input 1 dB compression point in high gain is about −16 dBm at tt, set by the buffer, whose 1 mA tail must swing the mixer's 200 fF.
+     - —
+     - The compression point is a record, made by ``make p1db``, for the gain step to raise.
+     - ``make p1db`` at tt on the extracted core in the package fixture.
+     - P1DB_STATUS
+   * - D4
+     - The setup slack reads 0.00 ns, the borrowing path into the comparator clock gate's latch, while the flip-flop paths keep about 8.8 ns. The figure says nothing of the margin.
+     - low
+     - The flow's report gives the latch's time borrowed, the window left to it and the worst setup slack of the other paths. The flow bench prints them beside the row's figure, and the datasheet gives them.
+     - Flow bench, sign-off run, and the tcltest cases of the flow's report.
+     - FLOW_STATUS
+   * - D5
+     - With VDD through a bond wire and VSS through 0.2 nH, |S11| reached +0.2 dB near 1.2 GHz and mu fell to −1.2, next to the resonance of the supply wire with the decoupling.
+     - high
+     - VSS reaches the board through 0.1 nH in every fixture, with the pad and the mixer on the die. The supply resonance is damped by the decoupling's 8 Ω half, and the match is set with the downbond in the degeneration.
+     - Row stability at every corner, and rows stability_ground and input_passive_ground with the downbonds doubled to 0.2 nH, sp bench, sign-off run.
+     - GROUND_STATUS
+   * - B1
+     - Two channels on one bonded VDD leave the victim's output only about 3.6 dB below the aggressor's with the tank returned to VSS.
+     - high
+     - Each channel its own VDD pin, bond wire, local tank and decoupling.
+     - The crosstalk row of the second channel.
+     - Not built yet. The local tank and the decoupling of channel A are in place.
+   * - B2
+     - A gain step that switches bypass MIMs onto the shared VCAS drops it by about 0.58 V for about 140 ns, which takes the other channel's M1 out of saturation and can spoil a search.
+     - high
+     - Each channel its own VCAS feed and bypass, series and shunt gate switches on the islands, and the enables held at mode 00 during a search.
+     - The victim bench, the core current in every mode and the trim row.
+     - Not built yet.
+   * - B3
+     - 19 flops and their clock buffer toggling at 10 MHz draw about 5.8 µA, against a standby limit of 1 µA.
+     - high
+     - The kit's clock gate at the CLK pin, open only during reset synchronisation, the search and while a channel is enabled.
+     - The standby row of the whole circuit.
+     - Not built yet.
+   * - B4
+     - A gain step synchronised through three clocks uses the whole 300 ns, before the switched gates settle.
+     - high
+     - The gain pins are decoded combinationally, held at 00 during a search, with gate switches sized for 8 ns.
+     - The step-time row.
+     - Not built yet.
+   * - B5
+     - Tone-based step and wake rows would take hours a corner on the doubled netlist.
+     - medium
+     - Step and wake are read on DC currents from tone-free transients, and the tone-based figures are records.
+     - The CI time on 8 cores.
+     - Not built yet.
