@@ -16,6 +16,8 @@ proc bias_array {} {
                       {terms {D -0.645 S 0.645} gates {0} sd {-0.68 0.32} pc {0.555 0.725}}
         switch   pfet {w 1 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
                       {terms {D -0.475 S 0.475} gates {0} sd {-0.32 0.68} pc {-0.725 -0.555}}
+        legswitch pfet {w 4 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
+                      {terms {D -0.475 S 0.475} gates {0} sd {-1.82 2.18} pc {-2.225 -2.055}}
         inverter nfet {w 0.5 l 0.15 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
                       {terms {D -0.475 S 0.475} gates {0} sd {-0.405 0.095} pc {0.285 0.455}}
         mirror   nfet {w 5 l 1 nf 2 topc 1 botc 0}
@@ -50,15 +52,16 @@ proc bias_array {} {
 
     # Unit map, top row first. Every binary leg, the base, the diode and the cascode feed
     # sit in point-symmetric pairs about the half leg H at the centre, inside a ring of dummies X.
+    # The 17 base units leave one pair of sites spare, which are dummies in the outer rows.
     set map {
         XXXXXXXXXXXXXXXXXXXXX
-        XX4432DBBBD42CBDBBBXX
+        XX4432DBBBD42CBDBBXXX
         X4BBB40CCB243B4C4D2BX
         XC34B44BBC4344DB4143X
         XDCC3331DBHBD1333CCDX
         X3414BD4434CBB44B43CX
         XB2D4C4B342BCC04BBB4X
-        XXBBBDBC24DBBBD2344XX
+        XXXBBDBC24DBBBD2344XX
         XXXXXXXXXXXXXXXXXXXXX
     }
     set drain {0 LEG[0] 1 LEG[1] 2 LEG[2] 3 LEG[3] 4 LEG[4] H LEG[5] B VBIAS D PGATE C VCAS X VDD}
@@ -97,16 +100,21 @@ proc bias_array {} {
 
     # switch and inverter rows
     # The switch row hangs from the array's lowest rail, and both rows share one channel.
+    # The leg switches are 4 um wide, 3 um taller than the 1 um inverter pfets beside them.
+    # They are drawn with their tops level with those of the inverter pfets, 1.5 um lower,
+    # so the channel, the inverter row and the well's lower edge sit 3 um lower.
     set y_switch [expr {$y0 - 2.40}]
-    set y_inverter [expr {$y_switch - 2.72}]
+    set legswitch_dy -1.5
+    set sink 3.0
+    set y_inverter [expr {$y_switch - 2.72 - $sink}]
     set channel {}
-    for {set k 0} {$k < 3} {incr k} {lappend channel [expr {$y_switch - 1.055 - $k * $track}]}
+    for {set k 0} {$k < 3} {incr k} {lappend channel [expr {$y_switch - 1.055 - $sink - $k * $track}]}
     set switches {}
     set inverters {}
     foreach k {0 1 2 3 4 5} input {B0 B1 B2 B3 B4 HALF} {
         set x [apply $column [expr {3 * $k + 1}]]
         lappend switches [list switch $x [list D OFF\[$k\] G $input S VDD]]
-        lappend switches [list switch [expr {$x + $pitch_x}] [list D VBIAS G OFF\[$k\] S LEG\[$k\]]]
+        lappend switches [list legswitch [expr {$x + $pitch_x}] [list D VBIAS G OFF\[$k\] S LEG\[$k\]] $legswitch_dy]
         lappend inverters [list inverter $x [list D OFF\[$k\] G $input S VSS]]
     }
     dict set channels switch $channel
@@ -133,11 +141,14 @@ proc bias_array {} {
     set bottom [expr {$y_inverter - 1.745}]
 
     # DEVICES AND STRAPS
+    # A device may give its own y offset from its row's y.
     set wires [dict create]
     foreach row $rows {
-        lassign $row y side supply rail channel devices
+        lassign $row y_row side supply rail channel devices
         foreach device $devices {
-            lassign $device kind x nets
+            lassign $device kind x nets dy
+            if {$dy eq ""} {set dy 0}
+            set y [expr {$y_row + $dy}]
             set geometry [dict get $shape $kind]
             set instance [getcell ${cell}_$kind child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
             flatten -doinplace $instance
@@ -211,7 +222,7 @@ proc bias_array {} {
     }
     apply $paint m1 $left [expr {$y0 - 1.42}] [expr {$left + 0.44}] [expr {$rail_top + 0.44}]
     apply $paint m1 [expr {$right - 0.44}] [expr {$y0 - 1.42}] $right [expr {$rail_top + 0.44}]
-    apply $paint nwell [expr {$left - 0.3}] [expr {$y_switch - 0.82}] [expr {$right + 0.3}] [expr {$rail_top + 0.74}]
+    apply $paint nwell [expr {$left - 0.3}] [expr {$y_switch - 0.82 - $sink}] [expr {$right + 0.3}] [expr {$rail_top + 0.74}]
 
     # supply vias
     foreach {net r} [list VDD $rail_top VSS $rail_mirror VSS [expr {$y_inverter - 1.145}]] {

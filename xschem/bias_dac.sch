@@ -12,11 +12,14 @@ T {nfet diode, VDD - Vgs spreads
 about 1.8:1 over corners} -120 -480 0 0 0.2 0.2 {}
 T {1:1 copy of MREF} 420 -520 0 0 0.2 0.2 {}
 T {14 fingers against 2 for a unit, so the unit
-is 1/7 of the reference. That puts ss at
--20 C and 1.62 V near code 21, and ff at
-85 C and 1.98 V near code 5} 420 -765 0 0 0.2 0.2 {}
+is 1/7 of the reference. With 17 base units
+that puts ss at -20 C, 1.62 V with low R near
+code 23, and ff at 85 C, 1.98 V with high R
+near code 7} 420 -765 0 0 0.2 0.2 {}
 T {CURRENT ARRAY AND LEG SWITCHES} 700 -1060 0 0 0.4 0.4 {}
-T {18 base units, always on} 825 -880 0 0 0.2 0.2 {}
+T {17 base units, always on, one fewer than
+the first cut, which centres codes 7 to 23
+of the corners and crossings in the range} 825 -880 0 0 0.2 0.2 {}
 T {one unit, two 1 um fingers} 1305 -880 0 0 0.2 0.2 {}
 T {2 units} 1765 -880 0 0 0.2 0.2 {}
 T {4 units} 2225 -880 0 0 0.2 0.2 {}
@@ -25,8 +28,10 @@ T {16 units} 3145 -880 0 0 0.2 0.2 {}
 T {half unit, one finger} 3605 -880 0 0 0.2 0.2 {}
 T {gate inverters,
 minimum size} 735 -700 0 0 0.2 0.2 {}
-T {switches at minimum length,
-a few mV across them at 8 units} 3605 -665 0 0 0.2 0.2 {}
+T {switches 4 um wide at minimum length. At
+1 um they dropped up to 0.6 V at ss, -20 C,
+1.62 V, which left the 8 and 16 unit legs
+in triode and code 16 below code 15} 3605 -665 0 0 0.2 0.2 {}
 T {MIRROR DIODE} 3800 -320 0 0 0.4 0.4 {}
 T {two fingers of M1 size, drawn as an island
 of two, whose stress sets the core near
@@ -316,19 +321,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 180 -460 0 0 {name=MREF L=1 W=10 nf=2 model=nfet_
 C {sky130_fd_pr/nfet_01v8.sym} 380 -460 0 0 {name=MSINK L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -860 0 0 {name=MPDIODE L=1 W=14 nf=14 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -560 0 1 {name=l9 lab=NREF}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=36 nf=36 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=34 nf=34 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -860 0 0 {name=MUNIT0 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -860 0 0 {name=MUNIT1 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=MUNIT2 L=1 W=8 nf=8 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -860 0 0 {name=MUNIT3 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3020 -860 0 0 {name=MUNIT4 L=1 W=32 nf=32 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3480 -860 0 0 {name=MHALF L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 -640 0 0 {name=MSWITCH[5] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3020 -640 0 0 {name=MSWITCH[4] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 -640 0 0 {name=MSWITCH[3] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -640 0 0 {name=MSWITCH[2] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 0 {name=MSWITCH[1] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -640 0 0 {name=MSWITCH[0] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 -640 0 0 {name=MSWITCH[5] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 -640 0 0 {name=MSWITCH[4] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -640 0 0 {name=MSWITCH[3] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -640 0 0 {name=MSWITCH[2] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 0 {name=MSWITCH[1] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -640 0 0 {name=MSWITCH[0] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3310 -690 0 0 {name=MINVP[5] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 -690 0 0 {name=MINVP[4] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2390 -690 0 0 {name=MINVP[3] L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
