@@ -39,6 +39,21 @@ Stress-free extraction
 Match after extraction
    The extracted gate net RFG carries 36.8 fF, against the 10 fF estimate on the schematic, and most of it is the finger structure itself (gate poly beside the contact strips). With Lg at 11.7 nH the worst S11 fell from −16.1 dB on the schematic to −13.3 dB extracted. Lg is the board part, so we retuned it to 10.8 nH on the extraction, which gives −21.4 dB at the worst corner.
 
+DAC range run out at the low-resistor crossing
+   These figures come from the extracted core. Without mismatch the search picked codes 6 (ff, 85 C, 1.98 V, high R and C) to 29 (ss, −20 C, 1.62 V, low R and C), and at the low-R crossing 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short (design review D2). Read as a linear DAC these codes asked for 1.95:1 of current between the two crossings, more than the 18 base units leave room for. The cause was the leg switches, not the span. We swept all 32 codes with HALF off and on, at each corner and crossing, in copies of the trim decks that ``signoff sim`` wrote, with the search replaced by the sweep (scratch runs under ``build/scratch``). The 1/0.15 µm switches dropped up to 0.57 V at ss, −20 C, 1.62 V (the 16-unit leg at 1.48 V with VBIAS at 0.91 V), so the units of the 8 and 16 unit legs ran in triode. Code 16 gave less current than code 15 at 11 of the 14 corners and crossings: at the low-R crossing, with HALF on, the replica drop was 0.813 of Vref at code 15, 0.723 at code 16 and only 1.045 at code 31, so the codes above 16 were spent making up for weak legs.
+
+   - A larger unit with fewer base units: the unit at 1/5 of the reference (a 10-finger pfet diode) with 10 base units. The search still chose 29 at the low-R crossing, because the larger legs dropped more across the same switches, and code 16 fell below code 15 even at ff, 85 C, 1.98 V, high R. Not kept.
+   - Switches 4/0.15 µm, with the 18 base units: monotonic everywhere, codes 6 to 22 in the sweep. Kept, with one base unit fewer.
+
+   bias_dac now has 4 µm leg switches and 17 base units. The unit stays 1/7 of the reference (Rref of 24 segments, the 14-finger pfet diode), so the step and the quantisation term are as before. At the low-R crossing code 31 now gives 1.173 of Vref, and the smallest step there is 0.71 of the mean step. With every leg at its weight, the current ratio between the two extreme crossings is about 1.7:1, 16 codes. The trim bench without mismatch (``signoff sim signoff/knivel.toml trim --samples 0`` at the five corners, and ``signoff sim benches/crossings.toml trim --samples 0`` with the corners and ``--at`` of ``make crossings``) picks:
+
+   - tt 13, ss −20 C 22, ss 85 C 19, ff −20 C 9, ff 85 C 8 at the five corners, with errors from −0.12% to +0.68%;
+   - ss at 1.98 V 9 (−20 C) and 8 (85 C), ff at 1.62 V 21 (−20 C) and 19 (85 C), ss low R 23 (−20 C) and 21 (85 C), ff high R 8 (−20 C) and 7 (85 C), with errors from −1.92% to +1.56%.
+
+   Every code lies between 7 and 23, at least 7 codes from either end. The mismatch run of the trim bench (``signoff sim signoff/knivel.toml trim``, 30 samples at each of the five corners at 1.62 V) gave errors from −3.57% to +2.75% and codes from 16 to 25, with mean ± 3 sigma within −5.23% (ff, −20 C) and +5.10% (ss, 85 C), and Rrep the same draw at every step. Per corner, error, mean ± 3 sigma and codes were: tt −2.81% to +1.75%, −4.04% to +3.82%, codes 17 to 23; ss, −20 C −3.57% to +2.75%, −4.05% to +4.90%, codes 18 to 25; ss, 85 C −2.71% to +2.38%, −4.39% to +5.10%, codes 16 to 22; ff, −20 C −3.53% to +1.29%, −5.23% to +3.25%, codes 18 to 24; ff, 85 C −3.02% to +1.69%, −4.85% to +3.84%, codes 16 to 21. The first cut, in the same run at two corners (``--corner ff_m20C_1v98,ss_m20C_1v62``, with other draws, since the device count changed), gave mean ± 3 sigma of −4.63% to +2.79% at ff, −20 C and −4.41% to +4.90% at ss, −20 C, so the wider switches leave the spread about where it was. At tt and 1.62 V the search now picks code 20 without mismatch, where it picked 22.
+
+   The layout draws the six leg switches 4 µm wide, level at the top with the 1 µm inverter pfets beside them, so the switch row's channel and the inverter row sit 3 µm lower and the bias cell is 3 µm taller. The unit array keeps its point-symmetric map, with one base pair turned into dummies in the outer rows. knivel_core passes DRC and LVS (85 devices, 15 ports), and the core to replica ratio is 7.906 to 8.028 (``signoff run signoff/knivel_core.toml``).
+
 Calibration
 -----------
 

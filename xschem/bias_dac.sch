@@ -29,7 +29,7 @@ T {half unit, one finger} 3605 -880 0 0 0.2 0.2 {}
 T {gate inverters,
 minimum size} 735 -700 0 0 0.2 0.2 {}
 T {switches 4 um wide at minimum length. At
-1 um they dropped up to 0.6 V at ss, -20 C,
+1 um they dropped up to 0.57 V at ss, -20 C,
 1.62 V, which left the 8 and 16 unit legs
 in triode and code 16 below code 15} 3605 -665 0 0 0.2 0.2 {}
 T {MIRROR DIODE} 3800 -320 0 0 0.4 0.4 {}
