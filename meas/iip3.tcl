@@ -21,25 +21,11 @@ proc knivel::iip3::window {time} {
     variable low
     variable high
 
-    if {[catch {knivel::measure::even_step $time} step]} {
-        fail $step
+    set span [expr {1.0 / ($high - $low)}]
+    if {[catch {knivel::measure::last_window $time $span "spacing period" [expr {2.0 * $high - $low}] 4} window]} {
+        fail $window
     }
-    set count [llength $time]
-
-    set highest [expr {2.0 * $high - $low}]
-    if {$step > 0.25 / $highest} {
-        fail "step [format %.6g $step] s gives fewer than 4 samples a period at [format %.6g $highest] Hz"
-    }
-    set period [expr {1.0 / ($high - $low)}]
-    set exact [expr {$period / $step}]
-    set samples [expr {round($exact)}]
-    if {abs($exact - $samples) > 1e-6 * $exact} {
-        fail "the spacing period of [format %.6g $period] s is not a whole number of steps of [format %.6g $step] s"
-    }
-    if {$samples > $count} {
-        fail "record of [format %.6g [expr {($count - 1) * $step}]] s is shorter than the spacing period of [format %.6g $period] s"
-    }
-    list [expr {$count - $samples}] $samples $step
+    return $window
 }
 
 # ONE POWER

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval knivel::measure {
-    namespace export read_wrdata even_step numbered_records bin_amplitude tone_amplitude gain_db s11_db \
+    namespace export read_wrdata even_step last_window numbered_records bin_amplitude tone_amplitude gain_db s11_db \
         worst_s11_db mu least_mu rising_crossings count_rises_between
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -135,6 +135,27 @@ proc knivel::measure::even_step {time} {
         incr i
     }
     return $step
+}
+
+# Returns the first index, the sample count and the step of the last stretch of an evenly
+# sampled record that spans the given time, named in messages, with at least perPeriod
+# samples a period at the highest frequency to be read from it.
+proc knivel::measure::last_window {time span name highest perPeriod} {
+    set step [even_step $time]
+    set count [llength $time]
+
+    if {$step > 1.0 / ($perPeriod * $highest)} {
+        fail "step [format %.6g $step] s gives fewer than $perPeriod samples a period at [format %.6g $highest] Hz"
+    }
+    set exact [expr {$span / $step}]
+    set samples [expr {round($exact)}]
+    if {abs($exact - $samples) > 1e-6 * $exact} {
+        fail "the $name of [format %.6g $span] s is not a whole number of steps of [format %.6g $step] s"
+    }
+    if {$samples > $count} {
+        fail "record of [format %.6g [expr {($count - 1) * $step}]] s is shorter than the $name of [format %.6g $span] s"
+    }
+    list [expr {$count - $samples}] $samples $step
 }
 
 # Returns the paths of STEM1.txt, STEM2.txt and on in a folder, up to the highest number

@@ -22,23 +22,10 @@ proc knivel::p1db::window {time} {
     variable frequency
     variable span
 
-    if {[catch {knivel::measure::even_step $time} step]} {
-        fail $step
+    if {[catch {knivel::measure::last_window $time $span window $frequency 8} window]} {
+        fail $window
     }
-    set count [llength $time]
-
-    if {$step > 0.125 / $frequency} {
-        fail "step [format %.6g $step] s gives fewer than 8 samples a period at [format %.6g $frequency] Hz"
-    }
-    set exact [expr {$span / $step}]
-    set samples [expr {round($exact)}]
-    if {abs($exact - $samples) > 1e-6 * $exact} {
-        fail "the window of [format %.6g $span] s is not a whole number of steps of [format %.6g $step] s"
-    }
-    if {$samples > $count} {
-        fail "record of [format %.6g [expr {($count - 1) * $step}]] s is shorter than the window of [format %.6g $span] s"
-    }
-    list [expr {$count - $samples}] $samples $step
+    return $window
 }
 
 # ONE POWER
