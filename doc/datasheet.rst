@@ -187,7 +187,7 @@ The three curves come from ``make datasheet``, which runs the curves bench after
 Trimmed and untrimmed current
 -----------------------------
 
-The untrimmed bench holds code 22, the code that the search picks at tt and 1.62 V without mismatch, and reads the core current over the same 30 samples as the trim bench. Both come from the sign-off run at 1.62 V.
+The untrimmed bench holds code 20, the code that the search picks at tt and 1.62 V without mismatch, and reads the core current over the same 30 samples as the trim bench. Both come from the sign-off run at 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,7 @@ The histogram is drawn by ``make datasheet`` from the values of the last sign-of
 Linearity
 ---------
 
-The iip3 target runs two tones of equal power at 2.440 and 2.445 GHz at tt on the extracted core, at three powers, and extrapolates the intercept from each tone and its own third-order product (``make iip3``, about 15 minutes on one core). The table gives each power's figures from that run.
+The iip3 target runs two tones of equal power at 2.440 and 2.445 GHz at tt on the extracted core in the package fixture, at three powers, and extrapolates the intercept from each tone and its own third-order product (``make iip3``, 16 min 13 s on one core). The table gives each power's figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -261,26 +261,26 @@ The iip3 target runs two tones of equal power at 2.440 and 2.445 GHz at tt on th
      - Lower product 2f1 − f2 (dBc)
      - IIP3, lower (dBm)
    * - −40.0
-     - −69.54
-     - −5.23
-     - −69.86
-     - −5.07
+     - −69.12
+     - −5.44
+     - −69.31
+     - −5.35
    * - −35.0
-     - −59.40
-     - −5.30
-     - −59.72
-     - −5.14
+     - −58.95
+     - −5.53
+     - −59.14
+     - −5.43
    * - −30.0
-     - −48.83
-     - −5.58
-     - −49.11
-     - −5.45
+     - −48.45
+     - −5.78
+     - −48.63
+     - −5.68
 
-The slopes over the three powers are 0.99 for the fundamental and 3.06 for the upper product. With the slopes held at 1 and 3, the upper product gives an IIP3 of −5.37 dBm and the lower one −5.22 dBm, so the figure is −5.37 dBm against the stretch target of −10 dBm. The comparator clock is held low during the tones, as the logic holds it after DONE.
+The slopes over the three powers are 0.99 for the fundamental and 3.06 for the upper product. With the slopes held at 1 and 3, the upper product gives an IIP3 of −5.58 dBm and the lower one −5.49 dBm, so the figure is −5.58 dBm against the stretch target of −10 dBm. The same bench with an ideal supply, before the package, gave −5.37 dBm. The comparator clock is held low during the tones, as the logic holds it after DONE.
 
 The model's IIP3 comes from its third-order transconductance alone and is −2.07 dBm at tt, 3.3 dB above the transistors. The model carries only the curvature of M1 from a DC sweep of its gate. We did not separate the rest of the difference between the cascode, the follower and effects that a DC sweep cannot show. Linearity records made with the model are therefore optimistic by about 3 dB at tt.
 
-The p1db target drives one tone at 2.44 GHz at tt on the extracted core, at 13 powers from −40 to −8 dBm, with the comparator clock held low and an ideal supply (``make p1db``, about 10 minutes on one core). Each power runs a 75 ns transient at a maximum step of 5 ps, and the gain from the source EMF to RFOUT is read on the last 25 ns, 61 periods of the tone. The input 1 dB compression point is the power at which the gain falls 1 dB below its value at −40 dBm, interpolated linearly in dB between the two powers around it. The table gives each power's figures from that run.
+The p1db target drives one tone at 2.44 GHz at tt on the extracted core in the package fixture, at 13 powers from −40 to −8 dBm, with the comparator clock held low (``make p1db``, 9 min 47 s on one core). Each power runs a 75 ns transient at a maximum step of 5 ps, and the gain from the source EMF to RFOUT is read on the last 25 ns, 61 periods of the tone. The input 1 dB compression point is the power at which the gain falls 1 dB below its value at −40 dBm, interpolated linearly in dB between the two powers around it. The table gives each power's figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -289,48 +289,48 @@ The p1db target drives one tone at 2.44 GHz at tt on the extracted core, at 13 p
      - Gain (dB)
      - Change from −40 dBm (dB)
    * - −40.006
-     - 16.76
+     - 17.40
      - 0.00
    * - −30.006
-     - 16.74
+     - 17.38
      - −0.02
    * - −24.006
-     - 16.67
-     - −0.09
+     - 17.30
+     - −0.10
    * - −22.006
-     - 16.60
-     - −0.16
+     - 17.23
+     - −0.17
    * - −20.006
-     - 16.49
-     - −0.27
+     - 17.11
+     - −0.29
    * - −18.006
-     - 16.28
-     - −0.48
+     - 16.88
+     - −0.52
    * - −17.006
-     - 16.11
-     - −0.66
+     - 16.69
+     - −0.71
    * - −16.006
-     - 15.86
-     - −0.90
+     - 16.42
+     - −0.98
    * - −15.006
-     - 15.52
-     - −1.24
+     - 16.05
+     - −1.35
    * - −14.006
-     - 15.08
-     - −1.68
+     - 15.59
+     - −1.81
    * - −12.006
-     - 13.98
-     - −2.78
+     - 14.46
+     - −2.94
    * - −10.006
-     - 12.66
-     - −4.11
+     - 13.13
+     - −4.27
    * - −8.006
-     - 11.16
-     - −5.60
+     - 11.62
+     - −5.78
 
-The gain reaches 15.76 dB, 1 dB below its value at −40 dBm, between −16.0 and −15.0 dBm, which puts the input 1 dB compression point at −15.72 dBm. The powers read 0.006 dB below their settings, because the record is interpolated linearly onto its 10 ps grid. The gain takes the same loss at the source and at the output, so it does not move.
+The gain reaches 16.40 dB, 1 dB below its value at −40 dBm, between −16.0 and −15.0 dBm, which puts the input 1 dB compression point at −15.96 dBm. The same bench with an ideal supply, before the package, gave −15.72 dBm. The powers read 0.006 dB below their settings, because the record is interpolated linearly onto its 10 ps grid. The gain takes the same loss at the source and at the output, so it does not move.
 
-We checked the window at −8 dBm with a 100 ns transient that keeps the whole record. A large tone lifts the DC level of RFOUT by about 0.19 V, which the mixer model's 1 kΩ and 10 pF follow with a time constant of about 12 ns.
+We checked the window at −8 dBm, on the bench with the ideal supply before the package, with a 100 ns transient that keeps the whole record. A large tone lifts the DC level of RFOUT by about 0.19 V, which the mixer model's 1 kΩ and 10 pF follow with a time constant of about 12 ns.
 
 - The gain read after 50 ns lies 0.007 dB above the gain read after 75 ns.
 - The gain read after 25 ns still lies 0.055 dB above it, which is why the bench waits 50 ns.

@@ -40,7 +40,7 @@ Match after extraction
    The extracted gate net RFG carries 36.8 fF, against the 10 fF estimate on the schematic, and most of it is the finger structure itself (gate poly beside the contact strips). With Lg at 11.7 nH the worst S11 fell from −16.1 dB on the schematic to −13.3 dB extracted. Lg is the board part, so we retuned it to 10.8 nH on the extraction, which gives −21.4 dB at the worst corner.
 
 DAC range run out at the low-resistor crossing
-   These figures come from the extracted core. Without mismatch the search picked codes 6 (ff, 85 C, 1.98 V, high R and C) to 29 (ss, −20 C, 1.62 V, low R and C), and at the low-R crossing 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short (design review D2). Read as a linear DAC these codes asked for 1.95:1 of current between the two crossings, more than the 18 base units leave room for. The cause was the leg switches, not the span. We swept all 32 codes with HALF off and on, at each corner and crossing, in copies of the trim decks that ``signoff sim`` wrote, with the search replaced by the sweep (scratch runs under ``build/scratch``). The 1/0.15 µm switches dropped up to 0.57 V at ss, −20 C, 1.62 V (the 16-unit leg at 1.48 V with VBIAS at 0.91 V), so the units of the 8 and 16 unit legs ran in triode. Code 16 gave less current than code 15 at 11 of the 14 corners and crossings: at the low-R crossing, with HALF on, the replica drop was 0.813 of Vref at code 15, 0.723 at code 16 and only 1.045 at code 31, so the codes above 16 were spent making up for weak legs.
+   These figures come from the extracted core in the fixture before the package, with an ideal supply. The section Crossings gives the same benches in the package. Without mismatch the search picked codes 6 (ff, 85 C, 1.98 V, high R and C) to 29 (ss, −20 C, 1.62 V, low R and C), and at the low-R crossing 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short (design review D2). Read as a linear DAC these codes asked for 1.95:1 of current between the two crossings, more than the 18 base units leave room for. The cause was the leg switches, not the span. We swept all 32 codes with HALF off and on, at each corner and crossing, in copies of the trim decks that ``signoff sim`` wrote, with the search replaced by the sweep (scratch runs under ``build/scratch``). The 1/0.15 µm switches dropped up to 0.57 V at ss, −20 C, 1.62 V (the 16-unit leg at 1.48 V with VBIAS at 0.91 V), so the units of the 8 and 16 unit legs ran in triode. Code 16 gave less current than code 15 at 11 of the 14 corners and crossings: at the low-R crossing, with HALF on, the replica drop was 0.813 of Vref at code 15, 0.723 at code 16 and only 1.045 at code 31, so the codes above 16 were spent making up for weak legs.
 
    - A larger unit with fewer base units: the unit at 1/5 of the reference (a 10-finger pfet diode) with 10 base units. The search still chose 29 at the low-R crossing, because the larger legs dropped more across the same switches, and code 16 fell below code 15 even at ff, 85 C, 1.98 V, high R. Not kept.
    - Switches 4/0.15 µm, with the 18 base units: monotonic everywhere, codes 6 to 22 in the sweep. Kept, with one base unit fewer.

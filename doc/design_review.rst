@@ -169,7 +169,7 @@ The first cut was read as built and its held corners and crossings were run. The
    * - V4
      - signoff runs only benches that a row names, so the untrimmed bench would never run, and a code held from 1.8 V would mostly show the supply step.
      - medium
-     - A stretch row untrimmed_error at ±8% with 30 samples at the five corners and 1.62 V. The held code, 22, is the one that the search picks at tt and 1.62 V without mismatch on the extracted core.
+     - A stretch row untrimmed_error at ±8% with 30 samples at the five corners and 1.62 V. The held code, 20 since the DAC was recentred (22 before), is the one that the search picks at tt and 1.62 V without mismatch on the extracted core.
      - Row untrimmed_error, sign-off run.
      - Printed, −10.17% to +14.97%, missed in 14 of 150 samples, beside −3.47% to +4.17% trimmed.
    * - V5
@@ -211,13 +211,13 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
      - —
      - The compression point is a record, made by ``make p1db``, for the gain step to raise.
      - ``make p1db`` at tt on the extracted core in the package fixture.
-     - P1DB_STATUS
+     - Recorded, −15.96 dBm at tt in the package (−15.72 dBm with the ideal supply before it), datasheet, Linearity.
    * - D4
      - The setup slack reads 0.00 ns, the borrowing path into the comparator clock gate's latch, while the flip-flop paths keep about 8.8 ns. The figure says nothing of the margin.
      - low
      - The flow's report gives the latch's time borrowed, the window left to it and the worst setup slack of the other paths. The flow bench prints them beside the row's figure, and the datasheet gives them.
      - Flow bench, sign-off run, and the tcltest cases of the flow's report.
-     - FLOW_STATUS
+     - Done. The latch borrows 1.35 ns and keeps 49.01 ns of its window, and the other paths keep 8.84 ns, at the slow corner (datasheet, Calibration logic).
    * - D5
      - With VDD through a bond wire and VSS through 0.2 nH, |S11| reached +0.2 dB near 1.2 GHz and mu fell to −1.2, next to the resonance of the supply wire with the decoupling.
      - high

@@ -6,13 +6,17 @@ The input match depends on the core current, because the real part of Zin is gm�
 
 The cascode pair, the bias mirror with its DAC unit array, and the replica with its resistors form the drawn core, knivel_core. It is laid out in Magic with M1 and M1r in one row of nine identical six-finger islands, M1r at the centre, and M2 with M2r the same above them. Every bench simulates its extracted netlist.
 
+Every bench also sees the IP in its package. VDD and VDDREP each reach the board's supply through a bond wire of 1 nH and 0.1 Ω, and VSS reaches the board's ground through 0.1 nH of paddle downbonds. The output tank closes on VDD beside Lout, so its current stays on the die, and 40 pF of decoupling sits between VDD and VSS, half of it through 8 Ω to damp the resonance of the wire with the decoupling.
+
 ## Block diagram
 
 ```
              board                        knivel
- 50 ohm --[10 pF]--[Lg 10.8 nH, Q 30]-- RFIN --+-- knivel_core: M1 ... M2 -- OUT --+-- buffer --> RFOUT --> mixer input
+ 50 ohm --[10 pF]--[Lg 10.7 nH, Q 30]-- RFIN --+-- knivel_core: M1 ... M2 -- OUT --+-- buffer --> RFOUT --> mixer input
                                                |      |                           |
-                                          pad 50 fF   Ls 1.0 nH, Q 10         Lout 2 nH, Q 10, 1.8 pF, 180 ohm to VDD
+                                          pad 50 fF   Ls 1.0 nH, Q 10         Lout 2 nH, Q 10, 1.8 pF, 200 ohm to VDD
+ board supply --[1 nH, 0.1 ohm]-- VDD (and the same to VDDREP), 40 pF to VSS, half through 8 ohm
+ board ground --[0.1 nH]-- VSS
                                                       ^ VBIAS through Rbias (55 kOhm)
  CLK, RST_N --> knivel_sar --TRIM4..0, HALF--> bias DAC --VBIAS, VCAS--> replica --REP--> comparator INP
                     ^   \--cmp_clk----------------------------------------------------------> comparator CLK
