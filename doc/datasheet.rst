@@ -3,7 +3,7 @@ Knivel datasheet
 
 Knivel is a 2.4 GHz low-noise amplifier for a wearable health-patch receiver on SKY130. An nfet cascode with inductive source degeneration and an inductor load runs about 4 mA, and a 1 mA source follower drives the mixer input. At start-up a successive-approximation search trims the core's bias current against a 1:8 replica, so that the core runs at 8·Vref/Rrep and the input match and gain hold over process, supply and temperature.
 
-Unless a table says otherwise, every figure comes from the sign-off run of ``signoff/knivel.toml`` (``make check``). That run simulates knivel_core from its extracted layout (capacitance only) and the comparator, the buffer and the synthesised logic from their schematics. signoff labels such a mixed run "on the schematic". Model figures come from the Verilog-A model that the same run fits at each corner, and they are marked as model figures.
+Unless a table says otherwise, every figure comes from the sign-off run of ``signoff/knivel.toml`` in CI (``make check``) on commit fbd16ff, with every bench in the package fixture. Later commits changed only documents and plots. That run simulates knivel_core from its extracted layout (capacitance only) and the comparator, the buffer and the synthesised logic from their schematics. signoff labels such a mixed run "on the schematic". Model figures come from the Verilog-A model that the same run fits at each corner, and they are marked as model figures.
 
 Operating conditions
 --------------------
@@ -91,46 +91,60 @@ The mismatch rows use 30 fixed-seed samples at each corner with the supply at 1.
      - ff 85 C
    * - Gain at 2.44 GHz, ac bench (dB)
      - ≥ 10
-     - 16.8
-     - 17.2
-     - 15.9
-     - 16.4
-     - 15.1
+     - 17.4
+     - 17.7
+     - 16.5
+     - 16.9
+     - 15.6
    * - S11, worst from 2.40 to 2.48 GHz (dB)
      - ≤ −7
-     - −24.2
-     - −25.0
-     - −21.4
+     - −23.8
+     - −25.1
      - −21.6
-     - −22.8
+     - −22.4
+     - −22.1
    * - NF at 2.44 GHz (dB)
      - ≤ 4.5
-     - 2.48
-     - 2.08
-     - 3.33
-     - 1.92
+     - 2.35
+     - 2.00
      - 3.17
+     - 1.84
+     - 3.02
    * - Stability mu, least from 0.1 to 20 GHz
      - ≥ 1
-     - 1.40
+     - 1.39
      - 1.34
      - 1.29
      - 1.60
      - 1.48
+   * - Stability mu with the downbonds at 0.2 nH
+     - ≥ 1
+     - 1.39
+     - 1.34
+     - 1.29
+     - 1.60
+     - 1.48
+   * - Largest abs(S11) from 0.1 to 20 GHz with the downbonds at 0.2 nH
+     - ≤ 1
+     - 0.99981
+     - 0.99983
+     - 0.99981
+     - 0.99980
+     - 0.99978
    * - Trim error, least to greatest over the mismatch run (%)
      - ±8
-     - −2.63 to 4.17
-     - −3.14 to 3.17
-     - −2.70 to 3.01
-     - −3.43 to 1.14
-     - −3.47 to 2.02
+     - −2.87 to 1.69
+     - −2.54 to 2.69
+     - −2.43 to 2.34
+     - −3.60 to 1.22
+     - −3.07 to 1.63
    * - Trim error, mean ± 3 sigma (%)
      - ±8
-     - −4.35 to 4.04
-     - −4.41 to 4.90
-     - −3.62 to 4.52
-     - −4.63 to 2.79
-     - −4.66 to 3.69
+     - −4.09 to 3.76
+     - −3.50 to 4.41
+     - −4.03 to 4.82
+     - −5.29 to 3.17
+     - −4.96 to 4.01
    * - Calibration clocks, whole circuit
      - ≤ 40
      - 32
@@ -140,41 +154,41 @@ The mismatch rows use 30 fixed-seed samples at each corner with the supply at 1.
      - 32
    * - Gain of a 2.44 GHz tone, whole circuit (dB)
      - ≥ 10
-     - 16.8
-     - 16.7
-     - 15.5
-     - 16.6
-     - 15.3
+     - 17.4
+     - 17.4
+     - 16.1
+     - 17.1
+     - 15.8
    * - Supply current, whole circuit (mA)
      - ≤ 12 at tt
-     - 5.92
+     - 5.94
      - 5.36
-     - 5.16
-     - 7.06
+     - 5.14
+     - 7.08
      - 6.81
    * - Core current, whole circuit (mA)
      -
-     - 3.98
-     - 3.63
-     - 3.49
-     - 4.71
+     - 4.00
+     - 3.62
+     - 3.47
+     - 4.72
      - 4.55
    * - Trim code, whole circuit and search decks
      -
-     - 12
-     - 25
-     - 21
+     - 13
+     - 22
+     - 19
+     - 9
      - 8
-     - 7
    * - Settled core current against 8·Vref/Rrep, whole circuit (%)
      - ±8
-     - −0.58
-     - 0.39
-     - 0.76
-     - −0.17
-     - 0.67
+     - −0.16
+     - 0.32
+     - 0.31
+     - 0.16
+     - 0.73
 
-The trim error at tt without mismatch is −0.59%. S11 at tt, a stretch row at −10 dB, is −24.2 dB.
+The trim error at tt without mismatch is −0.16%. S11 at tt, a stretch row at −10 dB, is −23.8 dB. Every figure above is taken in the package fixture. The two rows with the downbonds at 0.2 nH read mu at its least, which lies at 20 GHz at every corner, so they agree with the row above to the third decimal.
 
 .. image:: gain.png
 
@@ -182,7 +196,7 @@ The trim error at tt without mismatch is −0.59%. S11 at tt, a stretch row at �
 
 .. image:: nf.png
 
-The three curves come from ``make datasheet``, which runs the curves bench after the trim search at each corner on the extracted core. It reads S11 at the source port with the mixer load in place, so it can differ from the sp bench, whose second port loads RFOUT, by a few tenths of a dB. The shaded band is 2.40 to 2.48 GHz.
+The three curves come from ``make datasheet``, which runs the curves bench after the trim search at each corner on the extracted core in the package. It reads S11 at the source port with the mixer load in place, so it can differ from the sp bench, whose second port loads RFOUT, by a few tenths of a dB. The shaded band is 2.40 to 2.48 GHz.
 
 Trimmed and untrimmed current
 -----------------------------
@@ -201,45 +215,45 @@ The untrimmed bench holds code 20, the code that the search picks at tt and 1.62
      - Untrimmed core current (mA)
      - Codes over the mismatch run
    * - tt
-     - −0.15, 1.40
-     - −2.63 to 4.17
-     - 0.98, 3.27
-     - −4.43 to 11.54
-     - 3.83 to 4.16
-     - 3.82 to 4.39
-     - 17 to 24
+     - −0.17, 1.31
+     - −2.87 to 1.69
+     - −0.19, 3.48
+     - −9.13 to 5.89
+     - 3.83 to 4.17
+     - 3.69 to 4.21
+     - 17 to 23
    * - ss −20 C
-     - 0.25, 1.55
-     - −3.14 to 3.17
-     - −4.58, 3.66
-     - −10.17 to 7.21
-     - 3.44 to 3.78
-     - 3.23 to 3.81
-     - 18 to 27
+     - 0.46, 1.32
+     - −2.54 to 2.69
+     - −4.05, 3.82
+     - −13.86 to 2.45
+     - 3.52 to 3.79
+     - 3.16 to 3.68
+     - 19 to 25
    * - ss 85 C
-     - 0.45, 1.36
-     - −2.70 to 3.01
-     - 4.66, 3.21
-     - −0.80 to 14.97
-     - 3.34 to 3.63
-     - 3.43 to 3.91
-     - 16 to 23
+     - 0.39, 1.47
+     - −2.43 to 2.34
+     - 3.23, 3.45
+     - −5.56 to 9.41
+     - 3.33 to 3.64
+     - 3.32 to 3.76
+     - 16 to 22
    * - ff −20 C
-     - −0.92, 1.24
-     - −3.43 to 1.14
-     - −3.90, 3.24
-     - −9.19 to 6.62
-     - 4.47 to 4.85
-     - 4.27 to 4.93
-     - 18 to 26
+     - −1.06, 1.41
+     - −3.60 to 1.22
+     - −3.65, 3.47
+     - −12.60 to 2.29
+     - 4.47 to 4.84
+     - 4.18 to 4.79
+     - 18 to 24
    * - ff 85 C
-     - −0.49, 1.39
-     - −3.47 to 2.02
-     - 3.93, 2.84
-     - −1.41 to 13.07
-     - 4.29 to 4.71
-     - 4.48 to 5.02
-     - 16 to 23
+     - −0.48, 1.50
+     - −3.07 to 1.63
+     - 2.64, 3.12
+     - −5.36 to 8.27
+     - 4.31 to 4.62
+     - 4.33 to 4.85
+     - 16 to 21
 
 The untrimmed stretch row at ±8% is missed in 14 of 150 samples, which is the spread that the trim removes.
 
@@ -278,7 +292,7 @@ The iip3 target runs two tones of equal power at 2.440 and 2.445 GHz at tt on th
 
 The slopes over the three powers are 0.99 for the fundamental and 3.06 for the upper product. With the slopes held at 1 and 3, the upper product gives an IIP3 of −5.58 dBm and the lower one −5.49 dBm, so the figure is −5.58 dBm against the stretch target of −10 dBm. The same bench with an ideal supply, before the package, gave −5.37 dBm. The comparator clock is held low during the tones, as the logic holds it after DONE.
 
-The model's IIP3 comes from its third-order transconductance alone and is −2.07 dBm at tt, 3.3 dB above the transistors. The model carries only the curvature of M1 from a DC sweep of its gate. We did not separate the rest of the difference between the cascode, the follower and effects that a DC sweep cannot show. Linearity records made with the model are therefore optimistic by about 3 dB at tt.
+The model's IIP3 comes from its third-order transconductance alone and is −1.96 dBm at tt, 3.6 dB above the transistors. The model carries only the curvature of M1 from a DC sweep of its gate. We did not separate the rest of the difference between the cascode, the follower and effects that a DC sweep cannot show. Linearity records made with the model are therefore optimistic by about 3.6 dB at tt.
 
 The p1db target drives one tone at 2.44 GHz at tt on the extracted core in the package fixture, at 13 powers from −40 to −8 dBm, with the comparator clock held low (``make p1db``, 9 min 47 s on one core). Each power runs a 75 ns transient at a maximum step of 5 ps, and the gain from the source EMF to RFOUT is read on the last 25 ns, 61 periods of the tone. The input 1 dB compression point is the power at which the gain falls 1 dB below its value at −40 dBm, interpolated linearly in dB between the two powers around it. The table gives each power's figures from that run.
 
@@ -341,7 +355,7 @@ Model
 
 ``model/knivel.va`` is the calibrated LNA at one corner as a continuous-time two-port, compiled by OpenVAF. Its input is a series rin, lin and cin from RFIN to VSS. The voltage across cin drives a current gm·v + a3·v³ into a parallel tank of rt, lt and ct, and RFOUT follows the tank with gain af. An input noise voltage en and current in sit at RFIN, with their correlation ignored, and the model draws idd from VDD.
 
-The model bench fits every parameter at each corner from extracted-core runs at that corner: the trim search, an .ac sweep from 1.5 to 3.5 GHz, .noise at 2.40, 2.44 and 2.48 GHz, the supply current, and a ±60 mV sweep of the core's gate at the trimmed code. rin is the band mean of Re(Zin), and cin is fitted to Im(Zin) over the band. lin is held at zero, because the extracted gate shows no series inductance. The tank is fitted to the magnitude of the transimpedance over 1.5 to 3.5 GHz, since the cascode adds a phase lag that a parallel tank cannot hold. No point is met exactly, so the gain at 2.44 GHz is a residual of the fit. en and in meet the transistors' noise figure at 2.44 GHz exactly and at the band edges in the least-squares sense.
+The model bench fits every parameter at each corner from extracted-core runs at that corner: the trim search, an .ac sweep from 1.5 to 3.5 GHz, .noise at 2.40, 2.44 and 2.48 GHz, the supply current, and a ±60 mV sweep of the core's gate at the trimmed code. rin is the band mean of Re(Zin), and cin is fitted to Im(Zin) over the band. lin is bounded at zero, because the extracted gate alone shows a slightly negative series inductance. In the package the downbonds add to the input loop, and lin comes out at 0.05 nH at tt and 0.19 nH at ff, 85 C, and at its bound elsewhere. The tank is fitted to the magnitude of the transimpedance over 1.5 to 3.5 GHz, since the cascode adds a phase lag that a parallel tank cannot hold. No point is met exactly, so the gain at 2.44 GHz is a residual of the fit. en and in meet the transistors' noise figure at 2.44 GHz exactly and at the band edges in the least-squares sense.
 
 .. list-table:: Agreement, model against transistors
    :header-rows: 1
@@ -355,53 +369,53 @@ The model bench fits every parameter at each corner from extracted-core runs at 
      - ff 85 C
    * - Gain error at 2.44 GHz (dB)
      - ≤ 1
-     - 0.032
-     - 0.034
-     - 0.048
-     - 0.032
-     - 0.038
+     - 0.053
+     - 0.113
+     - 0.116
+     - 0.063
+     - 0.054
    * - Model gain at 2.44 GHz (dB)
      - ≥ 10
-     - 16.79
-     - 17.13
-     - 15.87
-     - 16.41
-     - 15.13
+     - 17.45
+     - 17.84
+     - 16.59
+     - 16.83
+     - 15.55
    * - Worst gain error from 2.40 to 2.48 GHz (dB)
      -
-     - 0.036
-     - 0.045
-     - 0.067
-     - 0.033
-     - 0.038
+     - 0.107
+     - 0.127
+     - 0.117
+     - 0.095
+     - 0.087
    * - Worst gain error from 1.5 to 3.5 GHz (dB)
      -
-     - 0.25
-     - 0.32
-     - 0.27
-     - 0.31
-     - 0.20
+     - 0.33
+     - 0.22
+     - 0.29
+     - 0.34
+     - 0.38
    * - Model S11, worst from 2.40 to 2.48 GHz (dB)
      -
-     - −24.0
-     - −24.7
-     - −21.1
-     - −21.4
-     - −22.8
+     - −21.7
+     - −23.1
+     - −19.6
+     - −22.9
+     - −20.6
    * - Model NF at 2.44 GHz (dB)
      -
-     - 2.48
-     - 2.08
-     - 3.33
-     - 1.92
+     - 2.34
+     - 1.99
      - 3.17
+     - 1.83
+     - 2.99
    * - Model IIP3 (dBm)
      -
-     - −2.07
-     - −2.64
-     - −3.48
-     - −1.46
-     - −1.93
+     - −1.96
+     - −2.49
+     - −3.34
+     - −1.37
+     - −1.98
 
 .. list-table:: Model parameters
    :header-rows: 1
@@ -413,77 +427,71 @@ The model bench fits every parameter at each corner from extracted-core runs at 
      - ff −20 C
      - ff 85 C
    * - rin (Ω)
-     - 57.5
-     - 60.2
-     - 51.4
-     - 65.4
-     - 55.7
+     - 56.5
+     - 59.6
+     - 50.9
+     - 63.8
+     - 54.3
    * - lin (nH)
+     - 0.050
      - 0
      - 0
      - 0
-     - 0
-     - 0
+     - 0.194
    * - cin (fF)
-     - 367
-     - 365
-     - 368
-     - 362
+     - 371
      - 369
+     - 373
+     - 367
+     - 367
    * - gm (mS)
-     - 26.2
+     - 26.3
      - 27.1
      - 21.5
-     - 32.2
+     - 32.3
      - 25.7
    * - a3 (mA/V³)
-     - −57.7
+     - −57.6
      - −69.8
      - −59.7
-     - −67.5
+     - −67.4
      - −53.7
    * - af
-     - 0.777
+     - 0.779
      - 0.772
      - 0.754
-     - 0.806
-     - 0.773
+     - 0.808
+     - 0.775
    * - rt (Ω)
-     - 111.0
-     - 114.2
-     - 120.8
-     - 98.1
-     - 105.3
+     - 120.9
+     - 123.7
+     - 131.0
+     - 108.4
+     - 114.6
    * - lt (nH)
-     - 1.875
-     - 1.863
-     - 1.916
-     - 1.802
-     - 1.877
+     - 1.814
+     - 1.826
+     - 1.871
+     - 1.729
+     - 1.769
    * - ct (pF)
-     - 2.149
-     - 2.411
-     - 2.354
-     - 1.983
-     - 1.911
+     - 2.194
+     - 2.430
+     - 2.382
+     - 2.042
+     - 2.003
    * - en (nV/√Hz)
-     - 0.504
+     - 0.501
      - 0
      - 0
      - 0.666
-     - 0.986
+     - 0.943
    * - in (pA/√Hz)
-     - 3.40
-     - 3.83
-     - 5.36
-     - 0.97
+     - 3.18
+     - 3.71
+     - 5.15
      - 0
-   * - idd (mA)
-     - 5.96
-     - 5.37
-     - 5.16
-     - 7.14
-     - 6.80
+     - 0
 
 At four corners one of the two noise sources sits at its bound of zero, because three noise figures within 80 MHz hardly tell a voltage from a current. The noise figure that they give is right, but the split between en and in is not a physical one. The model bench also writes each corner's model card to ``params.txt`` in its run folder.
 
@@ -549,7 +557,7 @@ At both corners the worst flip-flop path runs from the code[4] flip-flop to its 
 Drawn core
 ----------
 
-``signoff run signoff/knivel_core.toml`` ends SIGNOFF PASS. The core is 110.0 by 41.7 µm (4589 µm²), clean in KLayout's and Magic's DRC decks, and matches its schematic in LVS (85 devices and 15 ports). The core to replica current ratio at code 16 with HALF lies between 7.906 and 8.026 over the five corners on the extracted core (limit 8 ± 1.5%). The extracted gate net RFG carries 36.8 fF.
+``signoff run signoff/knivel_core.toml`` ends SIGNOFF PASS. The core is 116.0 by 41.7 µm (4839 µm²), clean in KLayout's and Magic's DRC decks, and matches its schematic in LVS (85 devices and 15 ports). The core to replica current ratio at code 16 with HALF lies between 7.906 and 8.028 over the five corners on the extracted core (limit 8 ± 1.5%). The extracted gate net RFG carries 36.8 fF.
 
 .. image:: knivel_core.png
 
@@ -558,6 +566,7 @@ Limits of these figures
 
 - ngspice has no periodic noise analysis. The noise figure comes from .noise at the calibrated operating point, with the logic idle.
 - IIP3 on transistors is recorded at tt alone. The other corners have only the model's figure.
-- The input compression point is recorded at tt alone, on the extracted core with an ideal supply.
+- The input compression point is recorded at tt alone, on the extracted core in the package.
+- The gain and noise figure are read at RFOUT against the die's VSS, across the mixer input. The whole, iip3 and p1db benches read RFOUT against the board's ground, which at tt gives 0.03 dB more gain in the ac bench. The model's fit reads against the board's ground too.
 - The strap widths of the drawn core were not checked against an electromigration limit.
 - The flow extracts the logic's parasitics once, with nominal RC, for both timing corners.

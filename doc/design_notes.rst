@@ -34,7 +34,7 @@ Replica source resistor at L = 0.51 µm
    The kit's Magic procedure draws res_high_po_5p73 at L = 0.5 µm with only 0.34 µm of resistor body, which Magic's rule P+ poly.1a refuses. The segments are now drawn and simulated at L = 0.51 µm, 0.6% more resistance.
 
 Stress-free extraction
-   Magic's extraction writes no sa, sb or sd, so the extracted core runs stress-free while the schematic carries the drawn values. The mirror diode, an island of two fingers, is the most stressed device, so the schematic picks codes about two lower than the extraction (10 against 12 at tt, 1.8 V). The core to replica ratio is the same in both (row core_ratio, 7.908 to 8.028 on the schematic, 7.906 to 8.026 extracted, ``signoff sim signoff/knivel_core.toml core_ratio`` with and without ``--schematic``).
+   Magic's extraction writes no sa, sb or sd, so the extracted core runs stress-free while the schematic carries the drawn values. The mirror diode, an island of two fingers, is the most stressed device, so the schematic picks codes about two lower than the extraction (10 against 12 at tt, 1.8 V). The core to replica ratio is the same in both (row core_ratio, 7.908 to 8.030 on the schematic, 7.906 to 8.028 extracted, with the DAC of 17 base units, ``signoff sim signoff/knivel_core.toml core_ratio`` with and without ``--schematic``).
 
 Match after extraction
    The extracted gate net RFG carries 36.8 fF, against the 10 fF estimate on the schematic, and most of it is the finger structure itself (gate poly beside the contact strips). With Lg at 11.7 nH the worst S11 fell from −16.1 dB on the schematic to −13.3 dB extracted. Lg is the board part, so we retuned it to 10.8 nH on the extraction, which gives −21.4 dB at the worst corner.
@@ -182,7 +182,7 @@ Setup slack of exactly zero
 Crossings
 ---------
 
-``make crossings`` runs the ac, sp, noise, trim and whole benches without mismatch at the crossings that the supply and passive ranges allow, on the extracted core, and the full trim code on the schematic. The figures below come from one run of its four ``signoff sim`` commands on the commit that added the target. The first group ran inside ``make crossings``, which then stopped on the row miss below. The other three groups ran as the same commands by hand, and the target now runs every group and fails at the end.
+``make crossings`` runs the ac, sp, noise, trim and whole benches without mismatch at the crossings that the supply and passive ranges allow, on the extracted core in the package fixture, the full trim code on the schematic, and the trim bench's mismatch run at the crossings of highest and lowest code. The figures below come from one run of the target on the commit that recentred the DAC and added the package (25 min 39 s on 8 cores, 89 CPU minutes). The target ended with an error, because our own row trim_error_nominal missed at two crossings (below), and every group ran.
 
 .. list-table::
    :header-rows: 1
@@ -195,68 +195,90 @@ Crossings
      - NF (dB)
      - mu
    * - ss, −20 C, 1.98 V
-     - 8, 8
-     - 0.41
-     - 17.45
+     - 9, 9
+     - 0.68
+     - 18.02
      - −24.3
-     - 2.06
+     - 1.96
      - 1.34
    * - ss, 85 C, 1.98 V
-     - 7, 7
-     - 1.71
-     - 16.27
-     - −22.4
-     - 3.26
+     - 8, 8
+     - 1.78
+     - 16.82
+     - −22.5
+     - 3.10
      - 1.30
    * - ff, −20 C, 1.62 V
-     - 24, 24
-     - −1.01
-     - 16.18
-     - −22.5
-     - 1.96
+     - 21, 21
+     - −1.54
+     - 16.64
+     - −23.4
+     - 1.88
      - 1.58
    * - ff, 85 C, 1.62 V
-     - 21, 21
-     - 0.29
-     - 14.84
-     - −21.7
-     - 3.24
+     - 19, 19
+     - −0.10
+     - 15.30
+     - −21.1
+     - 3.06
      - 1.47
    * - ss, −20 C, 1.62 V, low R and C
-     - 29, 29
-     - −1.05
-     - 15.78
-     - −21.9
-     - 2.09
+     - 24, 24
+     - 0.13
+     - 16.28
+     - −22.6
+     - 2.00
      - 1.52
    * - ss, 85 C, 1.62 V, low R and C
-     - 25, 25
-     - −1.38
-     - 14.52
-     - −22.2
-     - 3.32
+     - 21, 21
+     - −0.12
+     - 15.00
+     - −21.6
+     - 3.15
      - 1.46
    * - ff, −20 C, 1.98 V, high R and C
-     - 7, 7
-     - 0.14
-     - 17.76
-     - −23.9
-     - 1.94
-     - 1.38
+     - 8, 8
+     - 0.18
+     - 18.33
+     - −24.1
+     - 1.85
+     - 1.37
    * - ff, 85 C, 1.98 V, high R and C
-     - 6, 6
+     - 7, 7
      - 1.09
-     - 16.42
-     - −21.2
-     - 3.21
-     - 1.30
+     - 17.00
+     - −21.3
+     - 3.03
+     - 1.29
 
-Every crossing calibrates in 32 clocks, the whole bench chooses the search decks' code, and every row of the specification holds. Two cases are worth keeping in mind:
+Every crossing calibrates in 32 clocks, the whole bench chooses the search decks' code, and every row of the specification holds. With the downbonds doubled to 0.2 nH mu stays at the values above, set at 20 GHz, and |S11| stays below 0.9999 from 0.1 to 20 GHz. The codes run from 7 (ff, 85 C, 1.98 V, high R and C) to 24 (ss, −20 C, 1.62 V, low R and C), so every code lies at least 7 codes from either end of the range.
 
-- Our own row trim_error_nominal (±1.5% at tt without mismatch) reads +1.54% at ss, 85 C, 1.98 V. The row applies at tt only. At code 7 one step of the DAC is 3.9% of the current, so quantisation alone reaches ±1.95% there. The specification's ±8% holds.
-- ss with low resistors at −20 C and 1.62 V picks code 29, two from the top. A mismatch run there was not made. Over the CI mismatch run the highest code is 27, at ss, −20 C.
+The mismatch run of the trim bench, 30 samples at each of the two crossings at its own supply:
 
-At the full code with HALF, at ff, −20 C, 1.98 V on the schematic, the whole analog part draws 13.1 mA with 8.5 mA in the core. M1 keeps 0.34 V and M2 1.16 V above their saturation voltages, read from the replica pair at the same current density. Only a failed search can reach this state. The coils are modelled for 15 mA. The straps of the drawn core (SRC on metal 4 of 3.0 µm with metal 3 of 1.3 µm, OUT on metal 4 of 4.7 µm with metal 3 of 1.4 µm) were not checked against an electromigration limit.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes
+     - Code sigma
+     - Trim error, least to greatest (%)
+     - Mean ± 3 sigma (%)
+   * - ss, −20 C, 1.62 V, low R and C (highest code)
+     - 20 to 27
+     - 1.53
+     - −3.68 to 1.49
+     - −4.84 to 3.10
+   * - ff, 85 C, 1.98 V, high R and C (lowest code)
+     - 5 to 9
+     - 0.87
+     - −1.99 to 3.20
+     - −4.67 to 5.11
+
+No sample reaches code 0 or 31, and the highest code, 27, leaves 4 codes of range.
+
+Our own row trim_error_nominal (±1.5% at tt without mismatch) misses at two crossings, −1.51% at ff, −20 C, 1.62 V and +1.53% at ss, 85 C, 1.98 V. The row applies at tt only. At code 8 one step of the DAC is 4% of the current, so quantisation alone reaches ±2% there. The specification's ±8% holds.
+
+At the full code with HALF, at ff, −20 C, 1.98 V on the schematic, the whole analog part draws 13.5 mA with 8.7 mA in the core. M1 keeps 0.33 V and M2 1.16 V above their saturation voltages, read from the replica pair at the same current density. Only a failed search can reach this state. The coils are modelled for 15 mA. The straps of the drawn core (SRC on metal 4 of 3.0 µm with metal 3 of 1.3 µm, OUT on metal 4 of 4.7 µm with metal 3 of 1.4 µm) were not checked against an electromigration limit.
 
 Run times
 ---------
@@ -276,7 +298,7 @@ Each figure is wall time on this machine, one ngspice thread a run. Since the be
      - ``signoff sim signoff/knivel.toml ac --corner tt_027C_1v80 --samples 0``
    * - sp, one corner
      - 20 s
-     - 26 s, over budget
+     - 26 s, over budget, and 33 s alone at tt since it sweeps a second time with the downbonds at 0.2 nH
      - the same for sp
    * - noise, one corner
      - 20 s
@@ -308,15 +330,23 @@ Each figure is wall time on this machine, one ngspice thread a run. Since the be
      - ``signoff sim signoff/knivel.toml flow``
    * - iip3, three powers
      - outside CI
-     - 17 min 38 s on a loaded machine, about 4.5 min a power
+     - 17 min 38 s on a loaded machine, about 4.5 min a power, and 16 min 13 s in the package
      - ``make iip3``
+   * - p1db, 13 powers
+     - outside CI
+     - 9 min 47 s on one core, beside the iip3 and crossings targets
+     - ``make p1db``
+   * - crossings
+     - outside CI
+     - 25 min 39 s on 8 cores, 89 CPU minutes, beside the iip3 and p1db targets
+     - ``make crossings``
    * - sign-off of both configurations
      - 20 min
      - 11 min 8 s, 70 CPU minutes, before the model and the flow
      - ``make signoff``
    * - whole of CI on 8 cores
      - 30 min
-     - 15 min 58 s, 97 CPU minutes, with the model and the flow (12 min 47 s and 83 CPU minutes before them)
+     - 17 min 27 s, 104 CPU minutes, in the package with the recentred DAC (15 min 58 s and 97 CPU minutes before the package)
      - ``bash .ci/run`` in a clean clone with an empty HOME
 
 The whole bench first took 3 min 6 s at tt, over its budget, once trtol was tightened. We shortened the supply ramp to 0.2 µs, which brought it to 2 min 45 s. Moving the settled window to 2 µs after DONE added 1.6 µs of simulated time, and the extracted core added the rest.

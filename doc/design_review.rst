@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the first cut, and the first cut with the revised plan once more. Reviewers who had no part in it worked concrete cases through it by hand calculation and reported each fault with its failing case. The tables below keep each finding, in our words, with the fix that we built and the run that covers it. "Sign-off run" means ``signoff run signoff/knivel.toml`` on the commit that carries this file, in which knivel_core is simulated from its extracted layout and the comparator, buffer and logic from their schematics. "Core sign-off run" means ``signoff run signoff/knivel_core.toml`` on the same commit.
+The plan was reviewed twice before the first cut, the first cut with the revised plan once more, and the signed-off design with the plan beyond it a fourth time. Reviewers who had no part in it worked concrete cases through it by hand calculation and reported each fault with its failing case. The tables below keep each finding, in our words, with the fix that we built and the run that covers it. "Sign-off run" means ``signoff run signoff/knivel.toml`` on the commit that carries this file, in which knivel_core is simulated from its extracted layout and the comparator, buffer and logic from their schematics. "Core sign-off run" means ``signoff run signoff/knivel_core.toml`` on the same commit.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - high
      - M1, M2 and their replicas at L = 0.3 µm (first L = 0.25 µm, see C2). M1 is 144 µm wide (43 µm²), M1r 18 µm (5.4 µm²), gm/Id about 7 at tt.
      - Rows trim_error and trim_error_3sigma, 30 fixed-seed samples at each of the five corners at 1.62 V, sign-off run.
-     - Met, −3.47% to +4.17% over 150 samples, and mean ± 3 sigma within −4.66% and +4.90%.
+     - Met, −3.60% to +2.69% over 150 samples, and mean ± 3 sigma within −5.29% and +4.82%.
    * - R2
      - A half-unit leg that is on during the search and off after it moves the error to −0.5 to −1.5 LSB, and nothing drives it.
      - high
@@ -31,15 +31,15 @@ First review
    * - R3
      - With a pfet reference diode and VCAS at VDD the code sticks at 31 at ss, −20 C, 1.62 V, with the core 11 to 35% short.
      - high
-     - nfet reference diode, 18 base units, unit current 1/7 of the reference, VCAS from a stacked diode pair below VDD.
+     - nfet reference diode, 18 base units (17 since D2), unit current 1/7 of the reference, VCAS from a stacked diode pair below VDD.
      - Code printed by the trim, whole and search decks at every corner. Crossing runs outside CI.
-     - Codes 7 to 25 at the five corners and 16 to 27 over the mismatch run at 1.62 V, none at 0 or 31. The crossings give 6 to 29, recorded in the design notes.
+     - Codes 8 to 22 at the five corners and 16 to 25 over the mismatch run at 1.62 V, none at 0 or 31. The crossings give 7 to 24, recorded in the design notes.
    * - R4
      - A comparator that evaluates on the rising edge judges the previous code, and a target between codes 20 and 21 ends at 24.
      - high
      - The comparator evaluates on the falling edge, and its latch holds the decision until the next rising edge.
      - Logic bench with a comparator model that answers half a cycle late. Whole bench code against the search decks' code at every corner.
-     - Met. The whole bench chose 12, 25, 21, 8 and 7 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the same codes as the search decks, and the search decks' code at all eight crossings.
+     - Met. The whole bench chose 13, 22, 19, 9 and 8 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the same codes as the search decks, and the search decks' code at all eight crossings.
    * - R5
      - A search that steps with alterparam and reset re-reads the kit six times a sample, and a changed draw would split the decisions and the final current between circuits.
      - high
@@ -51,31 +51,31 @@ First review
      - medium
      - res_high_po segments of 5.73/0.51 µm in parallel in the replica source, now nine (11.3 Ω at tt) against Ls of 1.0 nH, to centre the ratio over the resistor corners (see C2).
      - Row trim_error_nominal, trim bench at tt without mismatch, limit ±1.5%.
-     - Met, −0.59%.
+     - Met, −0.16%.
    * - R7
      - Kickback lands on REP behind 1 kΩ and 50 fF while VREF sits on a large MIM, and the 28 mV error always lowers the current.
      - high
      - Equal 2 pF MIMs (32 by 32 µm) from REP and VREF to VDD.
      - Row trim_error_nominal. Whole bench code against the search decks' code.
-     - Met, −0.59% at tt, and the codes agree at every corner.
+     - Met, −0.16% at tt, and the codes agree at every corner.
    * - R8
      - A 100 fF pad was left out of the match, and S11 reaches −7.4 dB at ss, 85 C.
      - medium
-     - Every bench carries a 50 fF bare-pad estimate at RFIN. The match was sized with it and retuned on the extracted core (Ls 1.0 nH, Lg 10.8 nH).
+     - Every bench carries a 50 fF bare-pad estimate at RFIN. The match was sized with it and retuned on the extracted core (Ls 1.0 nH, Lg 10.8 nH), and again in the package (Lg 10.7 nH, D5).
      - Rows s11 and nf at every corner, sign-off run.
-     - Met, S11 −21.4 dB or better and NF 3.33 dB or less.
+     - Met in the package, S11 −21.6 dB or better and NF 3.17 dB or less.
    * - R9
      - At ff, 1.98 V the full code draws about 14 mA, and an untrimmed buffer tail swings from 0.5 to 1.6 mA.
      - medium
      - Coils and metal are sized for 15 mA, and the buffer tail copies the mirror diode from VBIAS.
      - Row idd at tt. A full-code run at ff, 1.98 V among the crossings.
-     - idd met, 5.92 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 13.1 mA (``make crossings``).
+     - idd met, 5.94 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 13.5 mA (``make crossings``).
    * - R10
      - With VCAS at VDD, M2r stays in saturation at ff, 85 C, 1.62 V by only 40 mV.
      - medium
      - VCAS comes from a stacked nfet diode pair fed with 8 units, and its feed saturates near VDD at 1.62 V, which leaves M2r more room.
      - Row trim_error at ff, 85 C with the supply at 1.62 V, which is this crossing, and the whole bench there among the crossings.
-     - Met, −3.47% to +2.02% over 30 samples, and +0.29% settled in the whole bench.
+     - Met, −3.07% to +1.63% over 30 samples, and −0.10% settled in the whole bench at the crossing (``make crossings``).
 
 Second review
 -------------
@@ -95,7 +95,7 @@ Second review
      - high
      - The board DC block is 10 pF (0.5 µs), and the logic waits 25 clocks before the first decision, 32 in all.
      - The whole bench releases RST_N 0.12 µs after VDD settles. Row whole_current_error holds the settled core current within ±8% of 8·Vref/Rrep at every corner.
-     - Met, −0.58% to +0.76%.
+     - Met, −0.16% to +0.73%.
    * - S2
      - Gain, S11 and NF can pass on schematics, while the specification asks for extracted transistors. 25 fF of layout at the gate would take S11 from −8 dB to about −5 dB.
      - high
@@ -113,7 +113,7 @@ Second review
      - high
      - gain_error_db is the absolute difference between model and transistor gain, tested with the model both too high and too low.
      - Row model_gain at the five corners, sign-off run, and the tcltest cases of the model fit with the model too high and too low.
-     - Met, 0.032 to 0.048 dB. The fit meets no point exactly, so the figure is a residual.
+     - Met, 0.053 to 0.116 dB in the package. The fit meets no point exactly, so the figure is a residual.
 
 Third review
 ------------
@@ -141,7 +141,7 @@ The first cut was read as built and its held corners and crossings were run. The
      - medium
      - Three recorded attempts. The third was kept: the cascode rows, replicas, mirror diode and VCAS stack at L = 0.3 µm, the match retuned, and the replica source resistor recentred. A project row holds mean ± 3 sigma to the specification's ±8%.
      - Row trim_error_3sigma at the five corners and 1.62 V, sign-off run.
-     - Met, within −4.66% and +4.90%, inside our target of ±6%.
+     - Met, within −5.29% and +4.82%, inside our target of ±6%.
    * - C3
      - The comparator and buffer sheets were typed out by a script, with their reasons in the script.
      - low
@@ -159,25 +159,25 @@ The first cut was read as built and its held corners and crossings were run. The
      - high
      - M1 and M2 are eight six-finger islands beside six-finger M1r and M2r, drawn with the same pitch and ends. The schematic repeats the instances with the drawn sa, sb and sd of 0.29 µm, measured on the GDS.
      - Row core_ratio at the five corners, on the extraction (core sign-off run) and on the schematic with stress (``signoff sim signoff/knivel_core.toml core_ratio --schematic``).
-     - Met, 7.906 to 8.026 extracted and 7.908 to 8.028 on the schematic.
+     - Met, 7.906 to 8.028 extracted and 7.908 to 8.030 on the schematic.
    * - V3
      - The model is fitted to whatever the transistors give, so a planted circuit fault moves both and gain_error_db cannot catch it.
      - medium
      - A row on the model's own gain, which the fault must fail.
      - Row model_gain_db at the five corners, and the planted fault tank_capacitor_oversized, sign-off run.
-     - Met, 15.13 to 17.13 dB. The fault drops the model's gain below 10 dB at every corner while gain_error_db stays small.
+     - Met, 15.55 to 17.84 dB. The fault drops the model's gain below 10 dB at every corner while gain_error_db stays small.
    * - V4
      - signoff runs only benches that a row names, so the untrimmed bench would never run, and a code held from 1.8 V would mostly show the supply step.
      - medium
      - A stretch row untrimmed_error at ±8% with 30 samples at the five corners and 1.62 V. The held code, 20 since the DAC was recentred (22 before), is the one that the search picks at tt and 1.62 V without mismatch on the extracted core.
      - Row untrimmed_error, sign-off run.
-     - Printed, −10.17% to +14.97%, missed in 14 of 150 samples, beside −3.47% to +4.17% trimmed.
+     - Printed, −13.86% to +9.41%, missed in 14 of 150 samples, beside −3.60% to +2.69% trimmed.
    * - V5
      - A linear model has no third-order products, so its IIP3 is unbounded.
      - medium
      - A third-order term in the model's transconductance, fitted from a DC sweep of the core's gate.
      - The model bench's IIP3 at tt against the recorded iip3 run (``make iip3``).
-     - Done. The model gives −2.07 dBm at tt and the transistors −5.37 dBm, so the model is 3.3 dB optimistic, as the datasheet states.
+     - Done. In the package the model gives −1.96 dBm at tt and the transistors −5.58 dBm, so the model is 3.6 dB optimistic, as the datasheet states.
 
 Fourth review
 -------------
@@ -199,13 +199,13 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
      - high
      - Every deck feeds the IP through the package subcircuit of the fixture, with a bond wire on VDD and on VDDREP. The tuning MIM goes from OUT to VDD, the buffer's drain returns there too, and 40 pF of decoupling sits between VDD and VSS, half of it damped (design notes, Package).
      - Rows gain, s11, nf, stability, function and function_typical at every corner in the package fixture, sign-off run.
-     - GAIN_STATUS
+     - Met in the package. Gain 15.55 to 17.72 dB, S11 −21.6 dB or better, NF 3.17 dB or less, mu 1.29 or more, whole-circuit tone 15.77 dB or more.
    * - D2
      - At ss, −20 C, 1.62 V with low R and C the search picked code 29, and 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short.
      - medium
      - The DAC leg switches were too narrow and dropped up to 0.6 V at that crossing, which took the upper legs out of saturation. The switches are 4 µm wide and the base is 17 units, which centres the codes (design notes, Trim range at the crossings).
      - Codes printed by the trim and whole benches at every corner (sign-off run) and crossing (``make crossings``), and the trim bench's mismatch run at the crossings of highest and lowest code.
-     - CODE_STATUS
+     - Met. Codes 8 to 22 at the five corners and 7 to 24 at the crossings without mismatch. Over 30 samples at the crossings of highest and lowest code, codes 20 to 27 and 5 to 9, errors −3.68% to +3.20%.
    * - D3
      - Recorded, not a fault. The input 1 dB compression point in high gain is about −16 dBm at tt, set by the buffer, whose 1 mA tail must swing the mixer's 200 fF.
      - —
@@ -223,7 +223,7 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
      - high
      - VSS reaches the board through 0.1 nH in every fixture, with the pad and the mixer on the die. The supply resonance is damped by the decoupling's 8 Ω half, and the match is set with the downbond in the degeneration.
      - Row stability at every corner, and rows stability_ground and input_passive_ground with the downbonds doubled to 0.2 nH, sp bench, sign-off run.
-     - GROUND_STATUS
+     - Met. mu 1.29 or more with the downbonds at 0.1 and at 0.2 nH, and |S11| at most 0.99983 from 0.1 to 20 GHz with 0.2 nH.
    * - B1
      - Two channels on one bonded VDD leave the victim's output only about 3.6 dB below the aggressor's with the tank returned to VSS.
      - high

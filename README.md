@@ -26,14 +26,14 @@ Every bench also sees the IP in its package. VDD and VDDREP each reach the board
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the pins, the start-up sequence and every figure at each corner, with the trimmed and untrimmed current, the model's agreement and parameters, IIP3, the input compression point, the flow's timing and the main plots. Its figures come from `signoff run` on this commit. knivel_core is simulated from its extracted layout (capacitance only), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic".
+The datasheet, `doc/datasheet.rst`, gives the pins, the start-up sequence and every figure at each corner, with the trimmed and untrimmed current, the model's agreement and parameters, IIP3, the input compression point, the flow's timing and the main plots. Its figures come from the `signoff run` of CI on commit fbd16ff, and later commits changed only documents and plots. knivel_core is simulated from its extracted layout (capacitance only), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic".
 
 | Configuration | Verdict | Worst figures |
 |---|---|---|
-| `signoff/knivel.toml` | SIGNOFF PASS | gain 15.1 dB, S11 −21.4 dB, NF 3.33 dB, mu 1.29, trim error −3.47% to +4.17% over 150 mismatch samples, 32 calibration clocks, 5.92 mA at tt, model gain error 0.048 dB, 0 route violations, setup slack 0.00 ns, hold slack 0.21 ns |
-| `signoff/knivel_core.toml` | SIGNOFF PASS | DRC clean, LVS matched (85 devices, 15 ports), core to replica ratio 7.906 to 8.026 |
+| `signoff/knivel.toml` | SIGNOFF PASS | in the package: gain 15.55 dB, S11 −21.55 dB, NF 3.17 dB, mu 1.29 (also with the downbonds at 0.2 nH, where the largest \|S11\| is 0.99983), trim error −3.60% to +2.69% over 150 mismatch samples, 32 calibration clocks, 5.94 mA at tt, model gain error 0.116 dB, 0 route violations, setup slack 0.00 ns (the comparator clock latch borrows 1.35 ns and keeps 49.01 ns, the other paths keep 8.84 ns), hold slack 0.21 ns |
+| `signoff/knivel_core.toml` | SIGNOFF PASS | DRC clean, LVS matched (85 devices, 15 ports), core to replica ratio 7.906 to 8.028 |
 
-The stretch rows print S11 at tt at −24.2 dB (target −10 dB) and the untrimmed current at −10.2% to +15.0% (target ±8%, missed in 14 of 150 samples, which is the spread that the trim removes). The IIP3 stretch row has no bench in CI. `make iip3` records −5.37 dBm at tt on the extracted core (target −10 dBm), and `make p1db` records an input 1 dB compression point of −15.72 dBm there.
+The stretch rows print S11 at tt at −23.8 dB (target −10 dB) and the untrimmed current at −13.9% to +9.4% (target ±8%, missed in 14 of 150 samples, which is the spread that the trim removes). The IIP3 stretch row has no bench in CI. In the package `make iip3` records −5.58 dBm at tt on the extracted core (target −10 dBm), and `make p1db` records an input 1 dB compression point of −15.96 dBm there.
 
 ![knivel_core layout](doc/knivel_core.png)
 
@@ -54,11 +54,11 @@ bash .ci/run    # installs what is missing, then runs make check
 
 | Target | Runs | Time |
 |---|---|---|
-| `make iip3` | two-tone bench at tt on the extracted core, three powers, `benches/records.toml` | about 15 min on one core |
-| `make p1db` | single-tone bench at tt on the extracted core, 13 powers from −40 to −8 dBm, `benches/records.toml` | about 10 min on one core |
+| `make iip3` | two-tone bench at tt on the extracted core, three powers, `benches/records.toml` | 16 min on one core |
+| `make p1db` | single-tone bench at tt on the extracted core, 13 powers from −40 to −8 dBm, `benches/records.toml` | 10 min on one core |
 | `make datasheet` | gain, S11 and NF curves at the five corners, and the plots of `doc/datasheet.rst` from them and from the last sign-off run | 30 s on 8 cores |
 | `make flow` | the OpenROAD flow of the calibration logic in `build/flow`, which CI runs as the flow bench | 1.5 min on 2 cores |
-| `make crossings` | the benches at the crossings of supply and passives against process, recorded in `doc/design_notes.rst` | not timed |
+| `make crossings` | the benches at the crossings of supply and passives against process, and the trim bench's mismatch run at the crossings of highest and lowest code, recorded in `doc/design_notes.rst` | 26 min on 8 cores |
 | `make layout-png` | the layout picture | seconds |
 
 ## Layout of the repository
