@@ -177,7 +177,7 @@ Clock gating check
    ``set_clock_gating_check`` on the whole design crashes OpenSTA (signal 11 in ``Genclks::copyGenClkSrcPaths``), so the SDC has none, and OpenSTA does not infer the gating check on the nor2b that drives cmp_clk. At the slow corner the latch output settles 2.5 ns after the rising edge of CLK, against the falling edge at 50 ns. The Icarus bench checks that cmp_clk never rises while CLK is high.
 
 Setup slack of exactly zero
-   The worst setup slack reads 0.00 ns at both corners. It is the path into the enable latch of cmp_clk, which borrows 1.35 ns of its 50 ns transparent window, and OpenSTA gives a borrowing path zero slack. The worst flip-flop path keeps 8.8 ns at the slow corner. A gate built from the kit's clock gate cell would report the margin directly, but it would change the netlist of the whole-circuit bench, so we kept the latch.
+   The worst setup slack reads 0.00 ns at both corners. It is the path into the enable latch of cmp_clk, which borrows 1.35 ns of its 50 ns transparent window, and OpenSTA gives a borrowing path zero slack. The worst flip-flop path keeps 8.8 ns at the slow corner. A gate built from the kit's clock gate cell would report the margin directly, but it would change the netlist of the whole-circuit bench, so we kept the latch. The flow bench now prints the latch's time borrowed (1.35 ns), the window left to it (49.01 ns) and the worst setup slack of the other paths (8.84 ns) beside the row's figure (``signoff sim signoff/knivel.toml flow``).
 
 Crossings
 ---------
