@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lna_core bias_dac replica knivel_core comparator buffer
+CELLS := lna_core bias_dac replica cascode_switch knivel_core comparator buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
@@ -27,18 +27,24 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # The parent sheet netlists its children, so it is rebuilt when one of them changes.
-build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch \
-  xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym
+build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch xschem/cascode_switch.sch \
+  xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym xschem/cascode_switch.sym
 
 # LOGIC
-logic: build/rtl/knivel_sar.spice
+# knivel_gain is also synthesised alone, so that small-signal benches can drive the cascode switches from its cells.
+LOGIC_TOPS := knivel_sar knivel_gain
 
-build/rtl/knivel_sar.json: rtl/knivel_sar.sv synth/knivel_sar.tcl
+logic: $(LOGIC_TOPS:%=build/rtl/%.spice)
+
+build/rtl/knivel_sar.json: rtl/knivel_sar.sv rtl/knivel_gain.sv
+build/rtl/knivel_gain.json: rtl/knivel_gain.sv
+
+$(LOGIC_TOPS:%=build/rtl/%.json): build/rtl/%.json: synth/logic.tcl
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/yosys.log -c synth/knivel_sar.tcl
+	yosys -q -l build/rtl/$*.yosys.log -c synth/logic.tcl -- $*
 
-build/rtl/knivel_sar.spice: build/rtl/knivel_sar.json synth/write_spice.tcl
-	tclsh synth/write_spice.tcl build/rtl/knivel_sar.json $@
+$(LOGIC_TOPS:%=build/rtl/%.spice): build/rtl/%.spice: build/rtl/%.json synth/write_spice.tcl
+	tclsh synth/write_spice.tcl $< $@
 
 # FLOW
 # CI runs the flow through its bench, so it stays out of all.
@@ -77,7 +83,7 @@ run: all
 
 # CROSSINGS
 # Runs outside CI at the crossings that the supply and passive ranges allow, recorded in doc/design_notes.rst.
-CROSSING_BENCHES := ac sp noise trim whole
+CROSSING_BENCHES := ac sp noise step trim whole
 
 # The crossings where the search picks its highest and lowest code without mismatch, which
 # also get the trim bench's mismatch run at their own supply.
@@ -104,17 +110,26 @@ crossings: all
 	  --out $(CROSSINGS)/lowest_code | tee $(CROSSINGS)/lowest_code.log || status=1; \
 	exit $$status
 
+# GAIN MODES OF THE RECORDS
+MODES := --at gain1=0,1 --at gain0=0,1 -j 4
+
 # IIP3
-# Runs outside CI at typical on the extracted core, and its result is recorded.
+# Runs outside CI at typical on the extracted core in every gain mode, and its results are recorded.
 .PHONY: iip3
 iip3: all
-	signoff sim benches/records.toml iip3 --corner $(TYPICAL) --samples 0 --out build/iip3 | tee build/iip3.log
+	signoff sim benches/records.toml iip3 --corner $(TYPICAL) --samples 0 $(MODES) --out build/iip3 | tee build/iip3.log
 
 # INPUT COMPRESSION POINT
-# Runs outside CI at typical on the extracted core, and its result is recorded.
+# Runs outside CI at typical on the extracted core in every gain mode, and its results are recorded.
 .PHONY: p1db
 p1db: all
-	signoff sim benches/records.toml p1db --corner $(TYPICAL) --samples 0 --out build/p1db | tee build/p1db.log
+	signoff sim benches/records.toml p1db --corner $(TYPICAL) --samples 0 $(MODES) --out build/p1db | tee build/p1db.log
+
+# TONE ENVELOPE THROUGH THE GAIN STEPS
+# Runs outside CI at typical on the extracted core, and its result is recorded.
+.PHONY: envelope
+envelope: all
+	signoff sim benches/records.toml envelope --corner $(TYPICAL) --samples 0 --out build/envelope | tee build/envelope.log
 
 # DATASHEET PLOTS
 # Curves come from their own runs, and the trim histogram from the last sign-off run in build/signoff/knivel.

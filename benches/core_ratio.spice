@@ -11,8 +11,10 @@ vb1 b1 0 0
 vb0 b0 0 0
 vhalf half 0 {vdd}
 
-* CORE WITH ITS COILS
-xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep knivel_core
+* CORE WITH ITS COILS AT GAIN MODE 00
+* DRAIN3 returns to VDD, and VCAS1 is held by its own stack alone.
+xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep vdd vcas1
++ vdd vdd vdd 0 0 0 knivel_core
 xcoils src out vdd 0 knivel_coils
 
 .control

@@ -32,3 +32,7 @@ puts [format "hold_slack_ns = %.4f" [dict get $figures hold_slack_ns]]
 puts [format "latch_borrow_ns = %.4f" [dict get $figures latch_borrow_ns]]
 puts [format "latch_window_ns = %.4f" [dict get $figures latch_window_ns]]
 puts [format "flop_setup_slack_ns = %.4f" [dict get $figures flop_setup_slack_ns]]
+
+# The largest delay from the gain pins to the island enables, counted from the input of the
+# driving cell that the SDC puts on the gain pins, as its set_max_delay counts it.
+puts [format "gain_delay_ns = %.4f" [dict get $figures gain_delay_ns]]

@@ -7,6 +7,16 @@ set high 2.48e9
 set span_low 1.5e9
 set span_high 3.5e9
 
+# Noise sources as factors of the source resistance and of the board's series inductance,
+# the nominal source first. Four points of the source impedance that lie on no common circle
+# tell the noise voltage, the noise current and both parts of their correlation apart.
+set sources {
+    0 {1 1}
+    1 {1 0.75}
+    2 {1 1.25}
+    3 {2 1}
+}
+
 proc stop {message} {
     puts stderr "model bench: $message"
     exit 1
@@ -85,8 +95,43 @@ proc model_card {parameters names} {
     join [lmap name $names {format %s=%.10g $name [dict get $parameters $name]}] " "
 }
 
+# PARAMETER NAMES
+
+proc signal_names {} {
+    set names {gm a3 af lt idd fc}
+    foreach mode $knivel::model::modes {
+        set tail [knivel::model::suffix $mode]
+        lappend names rin$tail lin$tail cin$tail rt$tail ct$tail
+        if {$mode ne "00"} {
+            lappend names share$tail
+        }
+    }
+    return $names
+}
+
+proc noise_names {} {
+    set names {}
+    foreach mode $knivel::model::modes {
+        set tail [knivel::model::suffix $mode]
+        lappend names en$tail in$tail correlation$tail correlation_phase$tail
+    }
+    return $names
+}
+
+# the fitted signal parameters with one noise case in every mode
+proc noise_card {parameters en in correlation phase} {
+    foreach mode $knivel::model::modes {
+        set tail [knivel::model::suffix $mode]
+        dict set parameters en$tail $en
+        dict set parameters in$tail $in
+        dict set parameters correlation$tail $correlation
+        dict set parameters correlation_phase$tail $phase
+    }
+    model_card $parameters [concat [signal_names] [noise_names]]
+}
+
 proc main {} {
-    global root work center low high span_low span_high
+    global root work center low high span_low span_high sources
 
     set work [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
@@ -96,6 +141,13 @@ proc main {} {
         if {![file isfile $path]} {
             stop "missing $path"
         }
+    }
+
+    # The gain decode of the small-signal sources is built from the kit's cells, which the
+    # bench's netlist does not hold.
+    set kit [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file isfile $kit]} {
+        stop "missing $kit"
     }
     foreach tool {openvaf ngspice} {
         if {[auto_execok $tool] eq ""} {
@@ -117,8 +169,12 @@ proc main {} {
     }
 
     # TRANSISTOR RUNS
-    set includes [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist]
-    set log [simulate [write_deck model_transistor.spice transistor $includes]]
+    set sourceNames [dict keys $sources]
+    set sourceSettings [list {$SOURCES} $sourceNames \
+        {$RESISTANCE_FACTORS} [lmap factors [dict values $sources] {lindex $factors 0}] \
+        {$INDUCTANCE_FACTORS} [lmap factors [dict values $sources] {lindex $factors 1}]]
+    set includes [list {$SIGNOFF_HEADER} $header {$SIGNOFF_NETLIST} $netlist {$KIT_CELLS} $kit]
+    set log [simulate [write_deck model_transistor.spice transistor [concat $includes $sourceSettings]]]
     set code [logged $log code transistor.spice]
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         stop "transistor.spice: code $code is not a 5-bit code"
@@ -126,15 +182,28 @@ proc main {} {
     set supply [logged $log idd transistor.spice]
     simulate [write_deck model_gate.spice gate [concat $includes [list {$CODE} $code]]]
 
-    # FIT
-    set parameters [knivel::model::fit_transistor $work $center $low $high $span_low $span_high]
+    # SIGNAL FIT
+    set parameters [knivel::model::fit_modes $work $center $low $high $span_low $span_high]
     dict set parameters idd $supply
-    set card [model_card $parameters {rin lin cin gm a3 af rt lt ct idd}]
-    simulate [write_deck model_noise.spice model_noise [list {$SIGNOFF_HEADER} $header {$PARAMETERS} $card]]
-    set parameters [dict merge $parameters [knivel::model::fit_noise $work $center]]
+    dict set parameters fc $center
+
+    # NOISE FIT
+    set noiseSettings [list {$SIGNOFF_HEADER} $header \
+        {$FLOOR} [noise_card $parameters 0 0 0 0] \
+        {$VOLTAGE} [noise_card $parameters $knivel::model::unit_voltage 0 0 0] \
+        {$CURRENT} [noise_card $parameters 0 $knivel::model::unit_current 0 0] \
+        {$REAL} [noise_card $parameters $knivel::model::unit_voltage $knivel::model::unit_current 1 0] \
+        {$IMAGINARY} [noise_card $parameters $knivel::model::unit_voltage $knivel::model::unit_current 1 90]]
+    simulate [write_deck model_noise.spice model_noise [concat $noiseSettings $sourceSettings]]
+    foreach mode $knivel::model::modes {
+        set tail [knivel::model::suffix $mode]
+        dict for {name value} [knivel::model::fit_noise $work $mode $sourceNames $center] {
+            dict set parameters $name$tail $value
+        }
+    }
 
     # MODEL IN THE FIXTURE
-    set card [model_card $parameters {rin lin cin gm a3 af rt lt ct idd en in}]
+    set card [model_card $parameters [concat [signal_names] [noise_names]]]
     set log [simulate [write_deck model_fixture.spice model [list {$SIGNOFF_HEADER} $header {$PARAMETERS} $card]]]
     set modelSupply [logged $log idd model.spice]
     if {abs($modelSupply - $supply) > 1e-6 * abs($supply)} {
@@ -143,8 +212,8 @@ proc main {} {
 
     # FIGURES
     set lines {}
-    foreach {name value} [concat [knivel::model::figures $work $parameters $center $low $high $span_low $span_high] \
-                              [list code $code]] {
+    set figures [knivel::model::figures $work $parameters $center $low $high $span_low $span_high $sourceNames $center]
+    foreach {name value} [concat $figures [list code $code]] {
         if {![knivel::model::finite $value]} {
             stop "$name is not a number: $value"
         }

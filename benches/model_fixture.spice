@@ -1,4 +1,4 @@
-* Knivel Verilog-A model in the board and mixer fixture: gain, S11 and noise
+* Knivel Verilog-A model in the board and mixer fixture: gain, S11 and noise in each gain mode
 .include $SIGNOFF_HEADER
 .include $ROOT/benches/fixture.spice
 
@@ -32,14 +32,24 @@ op
 let supply_current = -i(vdd)
 echo "idd = $&supply_current"
 
-ac lin 201 1.5g 3.5g
-wrdata model_band.txt v(emf) v(rfin) v(rfout)
+foreach mode 00 01 10 11
+  * GAIN1 GAIN0 as the model's mode number
+  let level = 2*floor($mode/10) + $mode - 10*floor($mode/10)
+  alter nlna mode = $&level
+  alter nsp mode = $&level
 
-sp lin 9 2.40g 2.48g
-wrdata model_sparams.txt s_1_1
+  ac lin 201 1.5g 3.5g
+  wrdata model_band_{$mode}.txt v(emf) v(rfin) v(rfout)
+  destroy
 
-noise v(rfout) vsource lin 3 2.40g 2.48g
-setplot previous
-wrdata model_noise.txt inoise_spectrum
+  sp lin 9 2.40g 2.48g
+  wrdata model_sparams_{$mode}.txt s_1_1
+  destroy
+
+  noise v(rfout) vsource lin 3 2.40g 2.48g
+  setplot previous
+  wrdata model_noise_{$mode}.txt inoise_spectrum
+  destroy
+end
 .endc
 .end

@@ -15,7 +15,10 @@ vb0 b0 0 {vdd*(code - 2*floor(code/2))}
 vhalf half 0 {vdd}
 
 * CORE WITH ITS COILS
-xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep knivel_core
+* Mode 00, every through island on and every dump island off. M1 carries the same current in
+* every mode, so the sweep serves all four.
+xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep vdd vcas1
++ vdd vdd vdd 0 0 0 knivel_core
 xcoils src out vdd coilreturn knivel_coils
 vcore coilreturn 0 0
 

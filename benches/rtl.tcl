@@ -32,9 +32,9 @@ foreach tool {iverilog vvp} {
     }
 }
 
-set design [file join $root rtl knivel_sar.sv]
+set design [list [file join $root rtl knivel_sar.sv] [file join $root rtl knivel_gain.sv]]
 set model [file join $root tests rtl knivel_trim_model.sv]
-foreach path [list $design $model] {
+foreach path [list {*}$design $model] {
     if {![file isfile $path]} {
         stop "missing $path"
     }
@@ -55,7 +55,7 @@ foreach bench $benches {
 
     set image [file join $work $bench.vvp]
     file delete $image
-    run [file join $work $bench.compile.log] iverilog -g2012 -o $image -s $bench $design $model $source
+    run [file join $work $bench.compile.log] iverilog -g2012 -o $image -s $bench {*}$design $model $source
     set output [run [file join $work $bench.log] vvp -n $image]
 
     foreach figure $figures {

@@ -30,7 +30,7 @@ while $step < 6
   alter vb0 dc = $&level
   let level = $supply*$half
   alter vhalf dc = $&level
-  tran 0.1n 100n
+  tran 0.1n 15n
 
   * REPLICA RESISTOR CHECK
   let rrep = (v(vddrep)[0] - v(xdut.rep)[0])/i(vrepsense)[0]

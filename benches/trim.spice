@@ -5,7 +5,8 @@
 
 * DEVICE UNDER TEST
 xinput 0 rfin vss board_input
-xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp knivel_analog
+xdut vdd vss vddrep rfin rfout vref b4 b3 b2 b1 b0 half cmpclk cmp
++ through4 through2 through1 dump4 dump2 dump1 knivel_analog
 xmixer rfout vss mixer_input
 
 .include $ROOT/benches/search.spice

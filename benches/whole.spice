@@ -18,11 +18,15 @@ rclock clocksource clk 50
 vreset resetsource 0 pwl(0 0 0.32u 0 0.321u {vdd})
 rreset resetsource rst_n 50
 
+* FULL GAIN
+rgain1 gain1 0 50
+rgain0 gain0 0 50
+
 * TONE AT -36 DBM AVAILABLE, FROM 6.7 US
 vsource src_emf 0 dc 0 sin(0 10m 2.44g 6.7u)
 rsource src_emf port 50
 xinput port rfin vss board_input
-xdut vdd vss vddrep rfin rfout vref clk rst_n done trim4 trim3 trim2 trim1 trim0 knivel
+xdut vdd vss vddrep rfin rfout vref clk rst_n gain1 gain0 done trim4 trim3 trim2 trim1 trim0 knivel
 xmixer rfout vss mixer_input
 
 .save v(supply) v(vdd) v(vddrep) v(clk) v(rst_n) v(done) v(src_emf) v(rfout) v(vref) i(vdd)

@@ -5,7 +5,7 @@ KNIVEL_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # SOURCES
-export VERILOG_FILES = $(KNIVEL_ROOT)/rtl/knivel_sar.sv
+export VERILOG_FILES = $(KNIVEL_ROOT)/rtl/knivel_sar.sv $(KNIVEL_ROOT)/rtl/knivel_gain.sv
 export SDC_FILE = $(KNIVEL_ROOT)/flow/knivel_sar.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -27,6 +27,12 @@ set_input_delay -clock comparator_clock -min 0.5 [get_ports cmp]
 set_output_delay -clock comparator_clock -max 40 [get_ports {code[*] half done}]
 set_output_delay -clock comparator_clock -min -5 [get_ports {code[*] half done}]
 
+# GAIN STEP
+# Drive the gain pins from an inv_1 whose input has the 1 ns edge of clk and rst_n. The decode
+# has no register, so its delay is bounded from the gain pins to the island enables alone.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y -input_transition_rise 1.0 -input_transition_fall 1.0 [get_ports {gain[*]}]
+set_max_delay 10 -from [get_ports {gain[*]}] -to [get_ports {through_enable[*] dump_enable[*]}]
+
 # RESET
 # Bound only the wire delay of rst_n, because it is asynchronous and enters through the two-flop synchroniser.
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]

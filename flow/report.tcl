@@ -44,12 +44,30 @@ set channel [open $report a]
 puts $channel "end latch borrowing"
 close $channel
 
+# GAIN STEP
+# Report the worst path from the gain pins to each island enable in full. Its data arrival
+# less the time of its input external delay point is the delay that the SDC bounds, which
+# counts the driving cell of the gain pins.
+set gain_pins [get_ports {gain[*]}]
+set enables [get_ports {through_enable[*] dump_enable[*]}]
+set enable_names [lmap enable $enables {get_full_name $enable}]
+set channel [open $report a]
+puts $channel "begin gain delay [llength $enables]"
+close $channel
+if {[llength $gain_pins] > 0 && [llength $enables] > 0} {
+    report_checks -path_delay max -from $gain_pins -to $enables -group_path_count [llength $enables] -endpoint_path_count 1 -format full -digits 4 >> $report
+}
+set channel [open $report a]
+puts $channel "end gain delay"
+close $channel
+
 # FLIP-FLOP PATHS
-# The worst setup slack over every endpoint but the latches. No timed path starts at the
-# comparator clock gate's latch, so each of these paths starts or ends at a flip-flop.
+# The worst setup slack over every endpoint but the latches and the island enables. No timed
+# path starts at the comparator clock gate's latch, so each of these paths starts or ends at a
+# flip-flop.
 set worst {}
 foreach path_end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
-    if {[$path_end is_latch_check]} {
+    if {[$path_end is_latch_check] || [get_full_name [$path_end pin]] in $enable_names} {
         continue
     }
     set slack [get_property $path_end slack]

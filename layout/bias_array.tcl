@@ -236,8 +236,8 @@ proc bias_array {} {
 
     # BUSES AND PINS
     set ports {VDD top VSS top B0 bottom B1 bottom B2 bottom B3 bottom B4 bottom HALF bottom
-               VBIAS top VCAS top NREF top}
-    foreach net {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF} {dict lappend reach $net [dict get $ports $net]}
+               VBIAS top VCAS top NREF top PGATE top}
+    foreach net {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF PGATE} {dict lappend reach $net [dict get $ports $net]}
     dict for {net list} $reach {
         set ys {}
         foreach y $list {

@@ -64,19 +64,34 @@ proc find_pin {cell name} {
     return [list {*}$area $layer]
 }
 
+# N-well tap rail with its contacts, painted as the bias cell paints its rails.
+proc draw_ntap {x1 y1 x2 y2} {
+    draw_rect m1 $x1 $y1 $x2 $y2
+    draw_rect nsubdiff [expr {$x1 + 0.15}] [expr {$y1 + 0.03}] [expr {$x2 - 0.15}] [expr {$y2 - 0.03}]
+    draw_rect nsubdiffcont [expr {$x1 + 0.35}] [expr {$y1 + 0.135}] [expr {$x2 - 0.35}] [expr {$y2 - 0.135}]
+    draw_rect locali [expr {$x1 + 0.25}] [expr {$y1 + 0.135}] [expr {$x2 - 0.25}] [expr {$y2 - 0.135}]
+    draw_rect mcon [expr {$x1 + 0.35}] [expr {$y1 + 0.135}] [expr {$x2 - 0.35}] [expr {$y2 - 0.135}]
+}
+
 # DEVICES
 draw_device knivel_core_island sky130_fd_pr__nfet_01v8 {w 3 l 0.3 nf 6 guard 0}
 draw_device knivel_core_pair sky130_fd_pr__nfet_01v8 {w 3 l 0.3 nf 2 guard 0}
+draw_device knivel_core_stack sky130_fd_pr__nfet_01v8 {w 3 l 0.3 nf 4 guard 0}
+draw_device knivel_core_series sky130_fd_pr__pfet_01v8 {w 6 l 0.15 nf 8 guard 0}
+draw_device knivel_core_shunt sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0 gate_to_diffcont 0.4}
+draw_device knivel_core_pullup sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 gate_to_diffcont 0.4}
+draw_device knivel_core_feed sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 16 guard 0 topc 1 botc 0}
 draw_device knivel_core_segment sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
 # Draw RSOURCE at L = 0.51 because the kit draws L = 0.5 as 0.34 um of resistor body, which Magic's rule P+ poly.1a refuses.
 draw_device knivel_core_source sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.51 guard 0}
 draw_device knivel_core_rbias sky130_fd_pr__res_high_po_0p35 {w 0.35 l 49.4 guard 0}
 bias_array
 set bias_pins [dict create]
-foreach name {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF} {
+foreach name {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF PGATE} {
     dict set bias_pins $name [find_pin knivel_core_bias $name]
 }
 lassign [cell_size knivel_core_bias] bias_width bias_height
+lassign [cell_size knivel_core_source] source_width source_height
 
 # FLOORPLAN
 # Island offsets count from the island's centre.
@@ -85,6 +100,7 @@ set overhang 0.145
 set gap 0.97
 set island_half [expr {3 * $finger}]
 set pair_half [expr {$finger + $overhang}]
+set stack_half [expr {2 * $finger + $overhang}]
 set pitch [expr {2 * ($island_half + $overhang) + $gap}]
 set gate_left [expr {$finger / 2 - $island_half - 0.145}]
 set strip [expr {$island_half + 0.13}]
@@ -92,10 +108,14 @@ set strap_left [expr {$island_half + 0.33}]
 set strap_right [expr {$island_half + 0.63}]
 set row2 4.5
 set replica 4
+# M1 and M1r fill the nine sites of the lower row, and M2, M2r and the seven M3 islands the sixteen of the upper row.
 set islands {}
-for {set i 0} {$i < 9} {incr i} {
-    lappend islands [expr {$i * $pitch}]
+set upper {}
+for {set i 0} {$i < 16} {incr i} {
+    if {$i < 9} {lappend islands [expr {$i * $pitch}]}
+    lappend upper [expr {$i * $pitch}]
 }
+set dump_first 9
 set first [lindex $islands 0]
 set last [lindex $islands end]
 set before [lindex $islands [expr {$replica - 1}]]
@@ -104,25 +124,42 @@ set replica_x [lindex $islands $replica]
 set dummy_offset [expr {$island_half + $overhang + $gap + $pair_half}]
 set dummy_left [expr {$first - $dummy_offset}]
 set dummy_right [expr {$last + $dummy_offset}]
+set dummy_end [expr {[lindex $upper end] + $dummy_offset}]
 set diode [expr {$dummy_right + 2 * $pair_half + $gap}]
 set diode_gate [expr {$diode - $finger / 2}]
+set cascode_upper [expr {$dummy_end + $pair_half + $gap + $stack_half}]
+set cascode_lower [expr {$cascode_upper + $stack_half + $gap + $pair_half}]
 set ring_left [expr {$dummy_left - $pair_half - 0.895}]
-set ring_right [expr {$diode + $pair_half + 0.485}]
+set ring_right [expr {$cascode_lower + $pair_half + 0.485}]
 set ring_bottom -3.17
 set ring_top 7.4
-set bank 12.0
 set left [expr {$replica_x - 27.0}]
 set right_strap [expr {$last + $strip}]
-set top 16.6
-set bottom [expr {$top - $bias_width}]
+set dump_left [expr {[lindex $upper $dump_first] - $strip}]
+set dump_right [expr {[lindex $upper end] + $strip}]
+set drain3_x [expr {[lindex $upper [expr {$dump_first + 1}]] - 0.8}]
 set rbias_y -4.3
 set rbias_left [expr {$replica_x - 25.9}]
 set rbias_right [expr {$replica_x + 25.9}]
 
+# switch row above the upper row, in y
+set shunt_y 8.555
+set series_y 13.1
+set pullup_y 18.11
+set rail_vdd 19.55
+set well_bottom 9.3
+set well_top 20.2
+set feed_y 20.91
+set vcas_track {13.8 14.2}
+set vcas1_track {14.5 16.0}
+set enables {THROUGH1 THROUGH2 THROUGH4 DUMP1 DUMP2 DUMP4}
+set bank 24.8
+set top [expr {$bank + 4.6}]
+
 # lanes east of the ring
 set east [expr {$ring_right + 0.17}]
 set lanes [dict create]
-foreach {name offset} {VCAS 1.25 NREF 2.7 VBIAS 3.2 VDD 3.7 VSS 4.4} {
+foreach {name offset} {VCAS 1.25 PGATE 2.1 NREF 2.7 VBIAS 3.2 VDD 3.7 VSS 4.4} {
     dict set lanes $name [expr {$east + $offset}]
 }
 set bias_left [expr {$east + 5.9}]
@@ -137,36 +174,29 @@ place_cell knivel_core_bias $bias_x $bias_y 90h
 # TRANSISTOR ROWS
 foreach x $islands {
     place_cell knivel_core_island $x 0
+}
+foreach x $upper {
     place_cell knivel_core_island $x $row2
 }
-foreach x [list $dummy_left $dummy_right] {
-    foreach y [list 0 $row2] {
-        place_cell knivel_core_pair $x $y
-        draw_rect m1 [expr {$x - $pair_half}] [expr {$y - 1.89}] [expr {$x + $pair_half}] [expr {$y + 1.89}]
-    }
+foreach {x y} [list $dummy_left 0 $dummy_right 0 $dummy_left $row2 $dummy_end $row2] {
+    place_cell knivel_core_pair $x $y
+    draw_rect m1 [expr {$x - $pair_half}] [expr {$y - 1.89}] [expr {$x + $pair_half}] [expr {$y + 1.89}]
 }
 place_cell knivel_core_pair $diode 0
 
-# island straps
+# lower row straps
 for {set i 0} {$i < 9} {incr i} {
     set x [lindex $islands $i]
     set core [expr {$i != $replica}]
     foreach k {0 2 4 6} {
         set xs [expr {$x - $island_half + $finger * $k}]
         draw_via via1 [expr {$xs - 0.13}] -1.45 [expr {$xs + 0.13}] -0.15
-        draw_via via1 [expr {$xs - 0.13}] [expr {$row2 - 1.45}] [expr {$xs + 0.13}] [expr {$row2 - 0.15}]
-        draw_rect m2 [expr {$xs - 0.15}] 2.05 [expr {$xs + 0.15}] [expr {$row2 - 0.1}]
         draw_via via3 [expr {$xs - 0.2}] -1.05 [expr {$xs + 0.2}] -0.65
-        if {$core} {
-            draw_via via2 [expr {$xs - 0.2}] [expr {$row2 + 0.35}] [expr {$xs + 0.2}] [expr {$row2 + 1.35}]
-        }
     }
     foreach k {1 3 5} {
         set xd [expr {$x - $island_half + $finger * $k}]
         draw_via via1 [expr {$xd - 0.13}] 0.15 [expr {$xd + 0.13}] 1.45
-        draw_via via1 [expr {$xd - 0.13}] [expr {$row2 + 0.15}] [expr {$xd + 0.13}] [expr {$row2 + 1.45}]
         draw_rect m2 [expr {$xd - 0.15}] 0.1 [expr {$xd + 0.15}] 2.45
-        draw_via via3 [expr {$xd - 0.2}] [expr {$row2 + 0.6}] [expr {$xd + 0.2}] [expr {$row2 + 1.0}]
         if {$core} {
             draw_via via2 [expr {$xd - 0.2}] -1.35 [expr {$xd + 0.2}] -0.35
             draw_via via2 [expr {$xd - 0.14}] 0.3 [expr {$xd + 0.14}] 1.35
@@ -174,8 +204,6 @@ for {set i 0} {$i < 9} {incr i} {
     }
     draw_rect m2 [expr {$x - $strip}] -1.5 [expr {$x + $strip}] -0.1
     draw_rect m2 [expr {$x - $strip - 0.02}] 2.05 [expr {$x + $strip + 0.02}] 2.45
-    draw_rect m2 [expr {$x - $strip}] [expr {$row2 + 0.1}] [expr {$x + $strip}] [expr {$row2 + 1.5}]
-    draw_rect m1 [expr {$x + $strap_left}] [expr {$row2 - 1.89}] [expr {$x + $strap_right}] [expr {$row2 + 2.45}]
     if {$i == 0 || $i == $replica + 1} {
         draw_rect m1 [expr {$x + $strap_left}] -2.45 [expr {$x + $strap_right}] 1.89
     } elseif {!$core} {
@@ -185,13 +213,35 @@ for {set i 0} {$i < 9} {incr i} {
     }
 }
 
+# upper row straps
+# Every island of the upper row has a gate ladder of its own, so that M2r, M2[0] and each switched island keep their gates apart.
+for {set i 0} {$i < 16} {incr i} {
+    set x [lindex $upper $i]
+    set core [expr {$i != $replica}]
+    foreach k {0 2 4 6} {
+        set xs [expr {$x - $island_half + $finger * $k}]
+        draw_via via1 [expr {$xs - 0.13}] [expr {$row2 - 1.45}] [expr {$xs + 0.13}] [expr {$row2 - 0.15}]
+        draw_rect m2 [expr {$xs - 0.15}] 2.05 [expr {$xs + 0.15}] [expr {$row2 - 0.1}]
+        if {$core} {
+            draw_via via2 [expr {$xs - 0.2}] [expr {$row2 + 0.35}] [expr {$xs + 0.2}] [expr {$row2 + 1.35}]
+        }
+    }
+    foreach k {1 3 5} {
+        set xd [expr {$x - $island_half + $finger * $k}]
+        draw_via via1 [expr {$xd - 0.13}] [expr {$row2 + 0.15}] [expr {$xd + 0.13}] [expr {$row2 + 1.45}]
+        draw_via via3 [expr {$xd - 0.2}] [expr {$row2 + 0.6}] [expr {$xd + 0.2}] [expr {$row2 + 1.0}]
+    }
+    draw_rect m2 [expr {$x - $strip}] [expr {$row2 + 0.1}] [expr {$x + $strip}] [expr {$row2 + 1.5}]
+    draw_rect m1 [expr {$x + $gate_left}] [expr {$row2 - 1.89}] [expr {$x + $strap_right}] [expr {$row2 - 1.66}]
+    draw_rect m1 [expr {$x + $gate_left}] [expr {$row2 + 1.66}] [expr {$x + $strap_right}] [expr {$row2 + 2.45}]
+    draw_rect m1 [expr {$x + $strap_left}] [expr {$row2 - 1.89}] [expr {$x + $strap_right}] [expr {$row2 + 2.45}]
+}
+
 # gate ladders
 foreach {from to} [list $first $before $after $last] {
     draw_rect m1 [expr {$from + $gate_left}] -2.45 [expr {$to + $strap_right}] -1.66
     draw_rect m1 [expr {$from + $gate_left}] 1.66 [expr {$to + $strap_right}] 1.89
 }
-draw_rect m1 [expr {$first + $gate_left}] [expr {$row2 - 1.89}] [expr {$last + $strap_right}] [expr {$row2 - 1.66}]
-draw_rect m1 [expr {$first + $gate_left}] [expr {$row2 + 1.66}] [expr {$last + $strap_right}] [expr {$row2 + 2.45}]
 
 # STRAPS
 draw_rect m3 $left -1.5 $right_strap -0.2
@@ -199,6 +249,16 @@ draw_rect m3 [expr {$first - $strip}] 0.15 $right_strap 1.5
 draw_rect m3 $left [expr {$row2 + 0.1}] $right_strap [expr {$row2 + 1.5}]
 draw_rect m4 $left -1.55 $right_strap 1.45
 draw_rect m4 $left 2.4 $right_strap [expr {$row2 + 2.6}]
+
+# DRAIN1 under M3
+# Only this narrow strip joins the M3 sources to DRAIN1, and DRAIN3's plates stay clear of the sources' straps,
+# because DRAIN1's capacitance costs gain in the high-gain mode.
+draw_rect m2 [expr {$right_strap + 0.02}] 2.05 [expr {$dump_right + 0.02}] 2.45
+
+# DRAIN3
+draw_rect m3 $dump_left [expr {$row2 + 0.1}] $dump_right [expr {$row2 + 1.5}]
+draw_rect m4 $dump_left [expr {$row2 + 0.05}] $dump_right [expr {$row2 + 4.75}]
+draw_rect m4 $drain3_x [expr {$row2 + 0.05}] [expr {$drain3_x + 4.7}] $top
 
 # gate of M1 across the replica, and out to the left edge
 set bridge_left [expr {$before + 0.6}]
@@ -234,10 +294,11 @@ draw_mcon $from $ring_bottom [expr {$ring_right + 0.17}] [expr {$ring_bottom + 0
 # dummies to the ring
 foreach y [list 0 $row2] {
     draw_rect m1 [expr {$ring_left + 0.1}] [expr {$y - 1.0}] [expr {$dummy_left - $pair_half + 0.1}] [expr {$y + 1.0}]
-    draw_via via1 [expr {$dummy_right - 0.3}] [expr {$y - 1.45}] [expr {$dummy_right + 0.3}] [expr {$y - 0.15}]
-    draw_via via1 [expr {$ring_right - 0.045}] [expr {$y - 1.45}] [expr {$ring_right + 0.215}] [expr {$y - 0.15}]
-    draw_rect m2 [expr {$dummy_right - 0.5}] [expr {$y - 1.5}] [expr {$ring_right + 0.2}] [expr {$y - 0.1}]
 }
+draw_via via1 [expr {$dummy_right - 0.3}] -1.45 [expr {$dummy_right + 0.3}] -0.15
+draw_via via1 [expr {$ring_right - 0.045}] -1.45 [expr {$ring_right + 0.215}] -0.15
+draw_rect m2 [expr {$dummy_right - 0.5}] -1.5 [expr {$ring_right + 0.2}] -0.1
+draw_rect m1 [expr {$dummy_end - $pair_half}] [expr {$row2 + 1.89}] [expr {$dummy_end + $pair_half}] [expr {$ring_top + 0.1}]
 
 # VBIAS DIODE
 foreach xs [list [expr {$diode - $finger}] [expr {$diode + $finger}]] {
@@ -276,6 +337,7 @@ foreach x [list [expr {$source_left - 0.735}] [expr {$source_right + 0.335}]] {
 }
 draw_rect m2 [expr {$replica_x - 0.15}] [expr {$source_upper - 1.4}] [expr {$replica_x + 0.15}] -0.1
 draw_via via1 [expr {$replica_x - 0.13}] [expr {$source_upper - 1.4}] [expr {$replica_x + 0.13}] [expr {$source_upper - 1.0}]
+set bottom [expr {min($top - $bias_width, $source_lower - $source_height / 2)}]
 
 # BIAS RESISTOR
 place_cell knivel_core_rbias $replica_x $rbias_y 90
@@ -307,13 +369,16 @@ foreach j {12 14} {
 draw_rect m2 [lindex $segments 12] [expr {$pad_high - 1.55}] [lindex $segments 14] [expr {$pad_high - 0.65}]
 
 # bank dummies
+# The right dummy is tied to the VDD strap along the top edge, because the switch row lies between it and the ring.
 foreach j {0 26} {
     set x [lindex $segments $j]
     draw_rect m1 [expr {$x - 0.655}] $pad_low [expr {$x + 0.655}] $pad_high
 }
 draw_rect m1 $left [expr {$ring_top - 0.03}] [expr {$ring_left + 0.1}] [expr {$ring_top + 0.2}]
 draw_rect m1 [expr {[lindex $segments 0] - 0.655}] [expr {$ring_top - 0.03}] [expr {[lindex $segments 0] + 0.655}] $pad_low
-draw_rect m1 [expr {[lindex $segments 26] - 0.655}] [expr {$ring_top - 0.03}] [expr {$ring_right + 0.2}] $pad_low
+set x [lindex $segments 26]
+draw_rect m1 [expr {$x - 0.3}] $pad_high [expr {$x + 0.3}] $top
+draw_via via1 [expr {$x - 0.3}] [expr {$top - 0.55}] [expr {$x + 0.3}] [expr {$top - 0.05}]
 
 # replica drain to Rrep
 draw_rect m2 [expr {$replica_x - 0.15}] [expr {$row2 + 0.1}] [expr {$replica_x + 0.15}] [expr {$pad_low + 1.5}]
@@ -354,17 +419,12 @@ set y [pin_y VDD]
 draw_rect m1 [expr {$x - 0.3}] $pad_high [expr {$x + 0.3}] $top
 draw_via via1 [expr {$x - 0.3}] [expr {$top - 0.55}] [expr {$x + 0.3}] [expr {$top - 0.05}]
 draw_rect m2 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$lane + 0.4}] $top
-draw_rect m2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] $top
+draw_rect m2 $lane [expr {min($y - 0.2, $rail_vdd)}] [expr {$lane + 0.4}] $top
 draw_via via2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$y + 0.2}]
 pin_stub VDD [expr {$lane - 0.05}]
 
 set lane [dict get $lanes VCAS]
-set vcas_y [expr {$row2 + 2.05}]
 set y [pin_y VCAS]
-draw_rect m1 [expr {$last + $strap_right}] $vcas_y [expr {$ring_right - 0.53}] [expr {$row2 + 2.45}]
-draw_via via1 [expr {$ring_right - 0.93}] $vcas_y [expr {$ring_right - 0.53}] [expr {$row2 + 2.45}]
-draw_rect m2 [expr {$ring_right - 0.93}] [expr {$vcas_y - 0.05}] [expr {$lane + 0.5}] [expr {$row2 + 2.45}]
-draw_via via2 [expr {$lane + 0.05}] $vcas_y [expr {$lane + 0.45}] [expr {$row2 + 2.45}]
 draw_rect m3 $lane [expr {$y - 0.2}] [expr {$lane + 0.5}] $top
 pin_stub VCAS $lane
 
@@ -385,6 +445,143 @@ pin_stub VSS [expr {$lane - 0.05}]
 set x [lindex $segments 13]
 draw_rect m1 [expr {$x - 0.3}] $pad_high [expr {$x + 0.3}] $top
 
+# GAIN STEP SWITCHES
+# One column above each switched island holds its shunt and the inverter's nfet over the ring, the series pfet,
+# and the inverter's pfet under the n-well tap rail. The island gate reaches the series drains and the shunt
+# on one short metal2 strap, and every series source sits under the VCAS1 track.
+set switches [dict create 0 THROUGH4 1 THROUGH4 2 THROUGH2 3 THROUGH1 6 THROUGH2 7 THROUGH4 8 THROUGH4 \
+    9 DUMP1 10 DUMP2 11 DUMP2 12 DUMP4 13 DUMP4 14 DUMP4 15 DUMP4]
+set always_on 5
+set track_y [dict create]
+set reach [dict create]
+foreach name $enables k {0 1 2 3 4 5} {
+    dict set track_y $name [expr {$series_y - 3.0 + 0.64 * $k}]
+}
+dict for {i name} $switches {
+    set cx [lindex $upper $i]
+    place_cell knivel_core_shunt [expr {$cx - 1.0}] $shunt_y
+    place_cell knivel_core_shunt [expr {$cx + 1.0}] $shunt_y
+    place_cell knivel_core_series $cx $series_y
+    place_cell knivel_core_pullup [expr {$cx + 1.0}] $pullup_y
+    # island gate
+    draw_via via1 [expr {$cx - 1.605}] [expr {$row2 + 1.75}] [expr {$cx - 1.345}] [expr {$row2 + 2.35}]
+    draw_via via1 [expr {$cx - 1.605}] [expr {$shunt_y - 0.505}] [expr {$cx - 1.345}] [expr {$shunt_y + 0.195}]
+    draw_rect m2 [expr {$cx - 1.625}] [expr {$row2 + 1.7}] [expr {$cx - 1.325}] [expr {$series_y - 2.85}]
+    foreach k {1 3 5 7} {
+        set xs [expr {$cx - 1.92 + 0.48 * $k}]
+        draw_via via1 [expr {$xs - 0.13}] [expr {$series_y - 2.8}] [expr {$xs + 0.13}] [expr {$series_y - 0.2}]
+    }
+    draw_rect m2 [expr {$cx - 1.6}] [expr {$series_y - 2.85}] [expr {$cx + 1.6}] [expr {$series_y - 0.15}]
+    # VCAS1
+    foreach k {0 2 4 6 8} {
+        set xs [expr {$cx - 1.92 + 0.48 * $k}]
+        draw_via via1 [expr {$xs - 0.13}] [expr {$series_y + 0.2}] [expr {$xs + 0.13}] [expr {$series_y + 2.8}]
+    }
+    draw_rect m2 [expr {$cx - 2.05}] [expr {$series_y + 0.15}] [expr {$cx + 2.05}] [expr {$series_y + 2.85}]
+    foreach dx {-1.44 0 1.44} {
+        draw_via via2 [expr {$cx + $dx - 0.3}] [expr {$series_y + 1.6}] [expr {$cx + $dx + 0.3}] [expr {$series_y + 2.7}]
+    }
+    # OFF
+    draw_rect m1 [expr {$cx - 1.145}] [expr {$shunt_y + 0.735}] [expr {$cx - 0.855}] [expr {$series_y - 3.435}]
+    draw_rect m1 [expr {$cx - 1.825}] [expr {$series_y - 3.435}] [expr {$cx + 2.55}] [expr {$series_y - 3.205}]
+    draw_rect m1 [expr {$cx - 1.345}] [expr {$series_y + 3.205}] [expr {$cx + 2.55}] [expr {$series_y + 3.435}]
+    draw_rect m1 [expr {$cx + 1.36}] [expr {$shunt_y - 0.255}] [expr {$cx + 2.55}] [expr {$shunt_y + 0.045}]
+    draw_rect m1 [expr {$cx + 1.36}] [expr {$pullup_y - 0.71}] [expr {$cx + 2.55}] [expr {$pullup_y - 0.41}]
+    draw_rect m1 [expr {$cx + 2.25}] [expr {$shunt_y - 0.255}] [expr {$cx + 2.55}] [expr {$pullup_y - 0.41}]
+    # supplies
+    foreach x [list [expr {$cx - 0.64}] [expr {$cx + 0.41}]] {
+        draw_rect m1 $x [expr {$ring_top + 0.1}] [expr {$x + 0.23}] [expr {$shunt_y - 0.555}]
+    }
+    draw_rect m1 [expr {$cx + 0.41}] [expr {$pullup_y + 0.72}] [expr {$cx + 0.64}] [expr {$rail_vdd + 0.15}]
+    # ENABLE
+    draw_via via1 [expr {$cx + 0.87}] [expr {$shunt_y + 0.49}] [expr {$cx + 1.13}] [expr {$shunt_y + 0.75}]
+    draw_via via1 [expr {$cx + 0.87}] [expr {$pullup_y + 1.01}] [expr {$cx + 1.13}] [expr {$pullup_y + 1.27}]
+    draw_rect m2 [expr {$cx + 0.82}] [expr {$shunt_y + 0.44}] [expr {$cx + 2.55}] [expr {$shunt_y + 0.8}]
+    draw_rect m2 [expr {$cx + 0.82}] [expr {$pullup_y + 0.96}] [expr {$cx + 2.55}] [expr {$pullup_y + 1.32}]
+    draw_rect m2 [expr {$cx + 2.25}] [expr {$shunt_y + 0.44}] [expr {$cx + 2.55}] [expr {$pullup_y + 1.32}]
+    set y [dict get $track_y $name]
+    draw_via via2 [expr {$cx + 2.26}] [expr {$y - 0.14}] [expr {$cx + 2.54}] [expr {$y + 0.14}]
+    dict set reach $name [expr {$cx + 2.6}]
+}
+
+# M2[0] on VCAS1 and M2r on VCAS
+set cx [lindex $upper $always_on]
+draw_via via1 [expr {$cx - 1.605}] [expr {$row2 + 1.75}] [expr {$cx - 1.345}] [expr {$row2 + 2.35}]
+draw_rect m2 [expr {$cx - 1.625}] [expr {$row2 + 1.7}] [expr {$cx - 1.325}] [lindex $vcas1_track 1]
+draw_via via2 [expr {$cx - 1.615}] [expr {$series_y + 1.6}] [expr {$cx - 1.335}] [expr {$series_y + 2.7}]
+draw_via via1 [expr {$replica_x + 0.87}] [expr {$row2 + 1.75}] [expr {$replica_x + 1.13}] [expr {$row2 + 2.35}]
+draw_rect m2 [expr {$replica_x + 0.85}] [expr {$row2 + 1.7}] [expr {$replica_x + 1.15}] [lindex $vcas_track 1]
+draw_via via2 [expr {$replica_x + 0.86}] [expr {[lindex $vcas_track 0] + 0.06}] [expr {$replica_x + 1.14}] [expr {[lindex $vcas_track 1] - 0.06}]
+
+# tracks
+foreach name $enables {
+    set y [dict get $track_y $name]
+    draw_rect m3 $left [expr {$y - 0.17}] [dict get $reach $name] [expr {$y + 0.17}]
+}
+draw_rect m3 [expr {$replica_x + 0.8}] [lindex $vcas_track 0] [expr {[dict get $lanes VCAS] + 0.5}] [lindex $vcas_track 1]
+draw_rect m3 [expr {$first - 2.4}] [lindex $vcas1_track 0] [expr {$cascode_upper + 0.25}] [lindex $vcas1_track 1]
+
+# CHANNEL CASCODE BIAS
+# MCASTOP1 and MCASBOTTOM1 close the upper row, and MCASFEED1 sits on the switch row's tap rail.
+set feed_x [expr {$cascode_upper - 9.5}]
+place_cell knivel_core_stack $cascode_upper $row2
+place_cell knivel_core_pair $cascode_lower $row2
+place_cell knivel_core_feed $feed_x $feed_y
+foreach {x half} [list $cascode_upper 1.03 $cascode_lower 0.44] {
+    foreach {low high} {-1.89 -1.66 1.66 1.89} {
+        draw_rect m1 [expr {$x - $half}] [expr {$row2 + $low}] [expr {$x + $half}] [expr {$row2 + $high}]
+    }
+}
+foreach xd [list [expr {$cascode_upper - $finger}] [expr {$cascode_upper + $finger}] $cascode_lower] {
+    draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 - 1.66}] [expr {$xd + 0.115}] [expr {$row2 - 1.5}]
+    draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 + 1.5}] [expr {$xd + 0.115}] [expr {$row2 + 1.66}]
+}
+foreach xd [list [expr {$cascode_upper - $finger}] [expr {$cascode_upper + $finger}]] {
+    draw_via via1 [expr {$xd - 0.13}] [expr {$row2 + 0.15}] [expr {$xd + 0.13}] [expr {$row2 + 1.45}]
+}
+draw_rect m2 [expr {$cascode_upper - 0.75}] [expr {$row2 + 0.1}] [expr {$cascode_upper + 0.75}] [expr {$row2 + 1.5}]
+foreach xs [list [expr {$cascode_upper - 2 * $finger}] $cascode_upper [expr {$cascode_upper + 2 * $finger}] $cascode_lower] {
+    draw_via via1 [expr {$xs - 0.13}] [expr {$row2 - 1.45}] [expr {$xs + 0.13}] [expr {$row2 - 0.15}]
+}
+draw_rect m2 [expr {$cascode_upper - 1.33}] [expr {$row2 - 1.5}] [expr {$cascode_lower + 0.15}] [expr {$row2 - 0.1}]
+foreach xs [list [expr {$cascode_lower - $finger}] [expr {$cascode_lower + $finger}]] {
+    draw_via via1 [expr {$xs - 0.13}] [expr {$row2 + 0.15}] [expr {$xs + 0.13}] [expr {$row2 + 1.45}]
+}
+draw_via via1 [expr {$ring_right - 0.045}] [expr {$row2 + 0.15}] [expr {$ring_right + 0.215}] [expr {$row2 + 1.45}]
+draw_rect m2 [expr {$cascode_lower - 0.75}] [expr {$row2 + 0.1}] [expr {$ring_right + 0.2}] [expr {$row2 + 1.5}]
+
+# feed pfet, VCAS1 riser and PGATE
+for {set j 0} {$j <= 16} {incr j} {
+    set xs [expr {$feed_x - 10.32 + 1.29 * $j}]
+    if {$j % 2} {
+        draw_via via1 [expr {$xs - 0.13}] [expr {$feed_y - 0.58}] [expr {$xs + 0.13}] [expr {$feed_y + 0.22}]
+    } else {
+        draw_rect m1 [expr {$xs - 0.115}] [expr {$rail_vdd + 0.2}] [expr {$xs + 0.115}] [expr {$feed_y - 0.6}]
+    }
+}
+draw_rect m2 [expr {$feed_x - 9.23}] [expr {$feed_y - 0.63}] [expr {$cascode_upper + 0.15}] [expr {$feed_y + 0.27}]
+draw_rect m2 [expr {$cascode_upper - 0.15}] [expr {$row2 + 1.5}] [expr {$cascode_upper + 0.15}] [expr {$feed_y + 0.27}]
+draw_via via2 [expr {$cascode_upper - 0.14}] [expr {[lindex $vcas1_track 0] + 0.2}] [expr {$cascode_upper + 0.14}] [expr {[lindex $vcas1_track 1] - 0.2}]
+draw_via via2 [expr {$cascode_upper - 0.14}] [expr {$feed_y - 0.5}] [expr {$cascode_upper + 0.14}] [expr {$feed_y + 0.2}]
+draw_rect m3 [expr {$cascode_upper - 0.25}] [expr {$feed_y - 0.55}] [expr {$cascode_upper + 0.25}] $top
+draw_rect m1 [expr {$feed_x - 10.155}] [expr {$feed_y + 0.525}] [expr {$feed_x + 11.2}] [expr {$feed_y + 0.755}]
+draw_via via1 [expr {$feed_x + 10.75}] [expr {$feed_y + 0.51}] [expr {$feed_x + 11.15}] [expr {$feed_y + 0.77}]
+set lane [dict get $lanes PGATE]
+set y [pin_y PGATE]
+draw_rect m2 [expr {$feed_x + 10.75}] [expr {$feed_y + 0.46}] [expr {$lane + 0.4}] [expr {$feed_y + 0.82}]
+draw_rect m2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$feed_y + 0.82}]
+draw_via via2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$y + 0.2}]
+pin_stub PGATE [expr {$lane - 0.05}]
+
+# n-well and tap rail
+set well_left [expr {$first - 2.6}]
+set well_right [expr {$feed_x + 10.9}]
+draw_rect nwell $well_left $well_bottom $well_right $well_top
+draw_ntap [expr {$well_left + 0.03}] $rail_vdd [expr {$well_right - 0.03}] [expr {$rail_vdd + 0.44}]
+set lane [dict get $lanes VDD]
+draw_rect m1 [expr {$well_right - 0.03}] $rail_vdd [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
+draw_via via1 $lane [expr {$rail_vdd + 0.05}] [expr {$lane + 0.4}] [expr {$rail_vdd + 0.39}]
+
 # PORTS
 draw_port RFG m3 $left -3.05 [expr {$left + 0.5}] -2.05
 draw_port SRC m4 $left -1.55 [expr {$left + 0.5}] 1.45
@@ -402,9 +599,16 @@ draw_port VBIAS m2 $rbias_right $bottom [expr {$rbias_right + 0.4}] [expr {$bott
 set lane [dict get $lanes VCAS]
 draw_port VCAS m3 $lane [expr {$top - 0.5}] [expr {$lane + 0.5}] $top
 draw_port REP m3 [expr {$replica_x - 0.25}] [expr {$top - 0.5}] [expr {$replica_x + 0.25}] $top
+draw_port DRAIN3 m4 $drain3_x [expr {$top - 0.5}] [expr {$drain3_x + 4.7}] $top
+draw_port VCAS1 m3 [expr {$cascode_upper - 0.25}] [expr {$top - 0.5}] [expr {$cascode_upper + 0.25}] $top
+foreach name $enables {
+    set y [dict get $track_y $name]
+    draw_port $name m3 $left [expr {$y - 0.17}] [expr {$left + 0.5}] [expr {$y + 0.17}]
+}
 
 # OUTPUT FILES
-writeall force knivel_core knivel_core_island knivel_core_pair knivel_core_segment knivel_core_source knivel_core_rbias knivel_core_bias
+writeall force knivel_core knivel_core_island knivel_core_pair knivel_core_stack knivel_core_series knivel_core_shunt \
+    knivel_core_pullup knivel_core_feed knivel_core_segment knivel_core_source knivel_core_rbias knivel_core_bias
 load knivel_core
 gds write knivel_core.gds
 quit -noprompt

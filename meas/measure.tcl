@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval knivel::measure {
     namespace export read_wrdata even_step last_window numbered_records bin_amplitude tone_amplitude gain_db s11_db \
-        worst_s11_db mu least_mu rising_crossings count_rises_between
+        worst_s11_db mu least_mu run_settings rising_crossings count_rises_between
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -345,6 +345,22 @@ proc knivel::measure::least_mu {s11 s12 s21 s22} {
         }
     }
     return $least
+}
+
+# RUN SETTINGS
+
+# Returns the run folder and the supply of a bench's run, from the variables that signoff sets.
+proc knivel::measure::run_settings {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || !($vdd > 0)} {
+        fail "SIGNOFF_VDD is not a positive number: $vdd"
+    }
+    list $::env(SIGNOFF_DIR) $vdd
 }
 
 # EDGES

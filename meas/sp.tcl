@@ -14,20 +14,27 @@ proc main {} {
         error "SIGNOFF_DIR is not set"
     }
 
-    # PACKAGE
-    set package [sweep sparams.txt]
-    set s11 [knivel::measure::worst_s11_db [dict get $package frequency] [dict get $package s_1_1] 2.40e9 2.48e9]
+    # Every file is read before any figure is printed, so that a missing one leaves no figure.
+    set lines {}
+    foreach mode {00 01 10 11} {
+        set suffix [expr {$mode eq "00" ? "" : "_$mode"}]
 
-    # POORER GROUND
-    # The whole sweep counts here, and |S11| is given as a magnitude, so that its limit of 1 reads plainly.
-    set ground [sweep sparams_ground.txt]
-    set frequency [dict get $ground frequency]
-    set peak [knivel::measure::worst_s11_db $frequency [dict get $ground s_1_1] [lindex $frequency 0] [lindex $frequency end]]
+        # PACKAGE
+        set package [sweep sparams_$mode.txt]
+        set s11 [knivel::measure::worst_s11_db [dict get $package frequency] [dict get $package s_1_1] 2.40e9 2.48e9]
 
-    puts [format "s11_max_db = %.6g" $s11]
-    puts [format "mu_min = %.6g" [dict get $package mu]]
-    puts [format "mu_min_ground = %.6g" [dict get $ground mu]]
-    puts [format "s11_peak_ground = %.6g" [expr {10.0 ** ($peak / 20.0)}]]
+        # POORER GROUND
+        # The whole sweep counts here, and |S11| is given as a magnitude, so that its limit of 1 reads plainly.
+        set ground [sweep sparams_ground_$mode.txt]
+        set frequency [dict get $ground frequency]
+        set peak [knivel::measure::worst_s11_db $frequency [dict get $ground s_1_1] [lindex $frequency 0] [lindex $frequency end]]
+
+        lappend lines [format "s11_max_db%s = %.6g" $suffix $s11]
+        lappend lines [format "mu_min%s = %.6g" $suffix [dict get $package mu]]
+        lappend lines [format "mu_min_ground%s = %.6g" $suffix [dict get $ground mu]]
+        lappend lines [format "s11_peak_ground%s = %.6g" $suffix [expr {10.0 ** ($peak / 20.0)}]]
+    }
+    puts [join $lines \n]
 }
 
 if {[catch main message]} {

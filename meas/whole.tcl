@@ -1,16 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set vdd $::env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || !($vdd > 0)} {
-        error "SIGNOFF_VDD is not a positive number: $vdd"
-    }
-    set directory $::env(SIGNOFF_DIR)
+    lassign [knivel::measure::run_settings] directory vdd
 
     # gain
     set tone [knivel::measure::read_wrdata [file join $directory tone.txt] {

@@ -1,4 +1,4 @@
-// Start-up bias trim search for the Knivel LNA.
+// Start-up bias trim search for the Knivel LNA, and the decode of its gain step.
 module knivel_sar #(
     // Wait 25 clocks, so that the board DC block charges through the 50 kOhm gate resistor before the first decision.
     parameter int SETTLE_CLOCKS = 25
@@ -6,10 +6,13 @@ module knivel_sar #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic [1:0] gain,
     output logic       cmp_clk,
     output logic [4:0] code,
     output logic       half,
-    output logic       done
+    output logic       done,
+    output logic [2:0] through_enable,
+    output logic [2:0] dump_enable
 );
 
     localparam int COUNT_WIDTH = $clog2(SETTLE_CLOCKS + 1);
@@ -61,5 +64,13 @@ module knivel_sar #(
     end
 
     assign cmp_clk = ~clk & compare_enable;
+
+    // GAIN STEP
+    knivel_gain gain_decode (
+        .gain           (gain),
+        .done           (done),
+        .through_enable (through_enable),
+        .dump_enable    (dump_enable)
+    );
 
 endmodule

@@ -1,9 +1,12 @@
 * Knivel analog level: every block of the LNA and its trim loop, without the logic.
 * VDDREP feeds only the replica, so that a bench can read the replica current outside the drawn core.
 .subckt knivel_analog VDD VSS VDDREP RFIN RFOUT VREF B4 B3 B2 B1 B0 HALF CMPCLK CMP
++ THROUGH4 THROUGH2 THROUGH1 DUMP4 DUMP2 DUMP1
 
 * DRAWN CORE AND COILS
-xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP knivel_core
+* The dump islands' drains return to the VDD node of Lout.
+xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP VDD VCAS1
++ THROUGH1 THROUGH2 THROUGH4 DUMP1 DUMP2 DUMP4 knivel_core
 xcoils SRC OUT VDD VSS knivel_coils
 * The tuning MIM and the damping resistor return to VDD beside Lout, so that the tank's
 * current stays on the die. The resistor is 2.3 um long (198 ohm), which keeps the gain at
@@ -18,6 +21,12 @@ xcomparator VDD VSS CMPCLK REP VREF CMP comparator
 xrepcap REP VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrefcap VREF VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcasbypass VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* CHANNEL CASCODE BYPASS
+xchannelbypass0 VCAS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xchannelbypass1 VCAS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xchannelbypass2 VCAS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xchannelbypass3 VCAS1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * OUTPUT BUFFER
 xbuffer VDD VSS OUT RFOUT VBIAS buffer

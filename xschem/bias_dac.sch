@@ -37,6 +37,10 @@ T {two fingers of M1 size, drawn as an island
 of two, whose stress sets the core near
 28 times the DAC current} 4025 -445 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 4220 -1060 0 0 0.4 0.4 {}
+T {CHANNEL CASCODE BIAS} 4620 -1060 0 0 0.4 0.4 {}
+T {a copy of the replica's stack with its own
+node, so that a gain step moves only the
+channel's islands and never M2r} 4845 -780 0 0 0.2 0.2 {}
 T {8 units, saturates near VDD at 1.62 V,
 which leaves M2r more room} 4445 -880 0 0 0.2 0.2 {}
 T {copy of M2 at lower density} 4445 -640 0 0 0.2 0.2 {}
@@ -299,6 +303,34 @@ N 3440 -790 4180 -790 {}
 N 4180 -790 4280 -790 {}
 N 560 -815 560 -790 {}
 N 4180 -815 4180 -790 {}
+N 4740 -960 4740 -890 {}
+N 4680 -860 4700 -860 {}
+N 4680 -860 4680 -790 {}
+N 4740 -860 4830 -860 {}
+N 4830 -960 4830 -860 {}
+N 4740 -830 4740 -740 {}
+N 4740 -740 4740 -680 {}
+N 4740 -680 4740 -650 {}
+N 4620 -740 4740 -740 {}
+N 4680 -620 4700 -620 {}
+N 4680 -680 4680 -620 {}
+N 4680 -680 4740 -680 {}
+N 4740 -590 4740 -560 {}
+N 4740 -560 4740 -530 {}
+N 4680 -500 4700 -500 {}
+N 4680 -560 4680 -500 {}
+N 4680 -560 4740 -560 {}
+N 4740 -470 4740 -380 {}
+N 4740 -620 4830 -620 {}
+N 4830 -620 4830 -500 {}
+N 4830 -500 4830 -380 {}
+N 4740 -500 4830 -500 {}
+N 4430 -960 4740 -960 {}
+N 4740 -960 4830 -960 {}
+N 4430 -380 4740 -380 {}
+N 4740 -380 4830 -380 {}
+N 4580 -790 4680 -790 {}
+N 4580 -815 4580 -790 {}
 C {devices/iopin.sym} 100 -960 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 100 -380 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 920 -640 0 0 {name=p3 lab=B0 sim_pinnumber=3}
@@ -309,6 +341,7 @@ C {devices/ipin.sym} 2760 -640 0 0 {name=p7 lab=B4 sim_pinnumber=7}
 C {devices/ipin.sym} 3220 -640 0 0 {name=p8 lab=HALF sim_pinnumber=8}
 C {devices/iopin.sym} 4040 -480 0 0 {name=p9 lab=VBIAS sim_pinnumber=9}
 C {devices/iopin.sym} 4220 -740 0 1 {name=p10 lab=VCAS sim_pinnumber=10}
+C {devices/iopin.sym} 4620 -740 0 1 {name=p11 lab=VCAS1 sim_pinnumber=11}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 -780 0 0 {name=RREF[23:0]
 L=3.13
 model=res_high_po_1p41
@@ -362,5 +395,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 3900 -430 0 0 {name=MDIODE L=0.3 W=6 nf=2 sa=0.29
 C {sky130_fd_pr/pfet_01v8.sym} 4320 -860 0 0 {name=MCASFEED L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 -620 0 0 {name=MCASTOP L=0.3 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4720 -860 0 0 {name=MCASFEED1 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4720 -620 0 0 {name=MCASTOP1 L=0.3 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4720 -500 0 0 {name=MCASBOTTOM1 L=0.3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4580 -815 0 1 {name=l72 lab=PGATE}
 C {devices/lab_pin.sym} 560 -815 0 1 {name=l70 lab=PGATE}
 C {devices/lab_pin.sym} 4180 -815 0 1 {name=l71 lab=PGATE}

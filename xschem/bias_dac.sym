@@ -36,3 +36,6 @@ T {VBIAS} 60 -76 0 0 0.2 0.2 {hcenter=true}
 B 5 57.5 97.5 62.5 102.5 {name=VCAS dir=inout sim_pinnumber=10}
 L 7 60 100 60 80 {}
 T {VCAS} 60 64 0 0 0.2 0.2 {hcenter=true}
+B 5 97.5 97.5 102.5 102.5 {name=VCAS1 dir=inout sim_pinnumber=11}
+L 7 100 100 100 80 {}
+T {VCAS1} 100 64 0 0 0.2 0.2 {hcenter=true}

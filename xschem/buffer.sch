@@ -5,11 +5,14 @@ V {}
 S {}
 E {}
 T {SOURCE FOLLOWER} 300 -660 0 0 0.4 0.4 {}
-T {16 fingers of 6 um at L 0.15 give a gain
-of 0.75 or more into the mixer load,
-with 65 fF at IN} 630 -505 0 0 0.2 0.2 {}
+T {32 fingers of 6 um at L 0.15 run near
+weak inversion, whose gm keeps the follower's
+and the tail's noise low at the mixer input} 630 -505 0 0 0.2 0.2 {}
 T {12 of the 48 fingers of M1 at
 its gate voltage, so 1 mA} 630 -345 0 0 0.2 0.2 {}
+T {55 kOhm and 0.8 pF keep the noise of VBIAS,
+its diode and the DAC out of the tail at 2.44 GHz,
+with the corner near 3.6 MHz} -120 -200 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} 900 -660 0 0 0.4 0.4 {}
 T {LNA output to gate} 1000 -555 0 0 0.2 0.2 {}
 T {follower, tail and port} 1000 -395 0 0 0.2 0.2 {}
@@ -19,7 +22,12 @@ N 300 -480 380 -480 {}
 N 420 -450 420 -400 {}
 N 420 -400 420 -350 {}
 N 420 -400 480 -400 {}
-N 300 -320 380 -320 {}
+N 120 -400 200 -400 {}
+N 200 -340 200 -320 {}
+N 200 -320 280 -320 {}
+N 280 -320 380 -320 {}
+N 280 -260 280 -240 {}
+N 280 -240 340 -240 {}
 N 420 -290 420 -240 {}
 N 340 -240 420 -240 {}
 N 420 -240 600 -240 {}
@@ -35,11 +43,19 @@ C {devices/iopin.sym} 340 -560 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 340 -240 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 300 -480 0 0 {name=p3 lab=IN sim_pinnumber=3}
 C {devices/opin.sym} 480 -400 0 0 {name=p4 lab=OUT sim_pinnumber=4}
-C {devices/ipin.sym} 300 -320 0 0 {name=p5 lab=VBIAS sim_pinnumber=5}
+C {devices/ipin.sym} 120 -400 0 0 {name=p5 lab=VBIAS sim_pinnumber=5}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -370 0 0 {name=RFILTER
+L=49.4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 180 -370 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -290 0 0 {name=CFILTER model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 340 -320 0 0 {name=l14 lab=TAILGATE}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -480 0 0 {name=Mfollower
-W=96
+W=192
 L=0.15
-nf=16
+nf=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -24,3 +24,12 @@ T {VCAS} 0 44 0 0 0.2 0.2 {hcenter=true}
 B 5 77.5 77.5 82.5 82.5 {name=VSS dir=inout sim_pinnumber=6}
 L 7 80 80 80 60 {}
 T {VSS} 80 44 0 0 0.2 0.2 {hcenter=true}
+B 5 147.5 -52.5 152.5 -47.5 {name=DRAIN3 dir=inout sim_pinnumber=7}
+L 7 150 -50 130 -50 {}
+T {DRAIN3} 125 -54 0 1 0.2 0.2 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=GATE2[7:1] dir=inout sim_pinnumber=8}
+L 7 -80 -80 -80 -60 {}
+T {GATE2[7:1]} -80 -56 0 0 0.2 0.2 {hcenter=true}
+B 5 -82.5 77.5 -77.5 82.5 {name=GATE3[6:0] dir=inout sim_pinnumber=9}
+L 7 -80 80 -80 60 {}
+T {GATE3[6:0]} -80 44 0 0 0.2 0.2 {hcenter=true}

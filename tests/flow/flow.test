@@ -142,15 +142,66 @@ test flop-old-report {a report written before the flip-flop line existed fails} 
     flop_slack [case timing slow.rpt] slow
 } -returnCodes error -match glob -result {*/slow.rpt: 0 lines of flip-flop worst slack max, expected 1}
 
+# GAIN STEP
+
+test gain-known {the largest delay of a real report, from the input external delay point to the enable} -body {
+    set gain [gain_delay [case timing gain.rpt] slow]
+    list [dict get $gain delay] [dict get $gain startpoint] [dict get $gain endpoint]
+} -result {1.8896 {gain[1]} {dump_enable[0]}}
+
+test gain-input-delay {the time of the input external delay point is taken off, so the later arrival need not be the larger delay} -body {
+    gain_delay [case timing gain_input_delay.rpt] slow
+} -result {delay 1.75 startpoint {gain[1]} endpoint {dump_enable[0]}}
+
+test gain-other {a report of another corner fails} -body {
+    gain_delay [case timing gain.rpt] fast
+} -returnCodes error -match glob -result {*/gain.rpt: not a report of corner fast}
+
+test gain-no-section {a report written before the section existed fails} -body {
+    gain_delay [case timing borrow.rpt] slow
+} -returnCodes error -match glob -result {*/borrow.rpt: 0 beginnings and 0 ends of the gain delay section, expected 1 each}
+
+test gain-cut {a section without its end fails} -body {
+    gain_delay [case timing gain_cut.rpt] slow
+} -returnCodes error -match glob -result {*/gain_cut.rpt: 1 beginnings and 0 ends of the gain delay section, expected 1 each}
+
+test gain-no-enable {a section that names no enable fails} -body {
+    gain_delay [case timing gain_no_enable.rpt] slow
+} -returnCodes error -match glob -result {*/gain_no_enable.rpt: the report names no island enable}
+
+test gain-count {a section with fewer paths than enables fails} -body {
+    gain_delay [case timing gain_count.rpt] slow
+} -returnCodes error -match glob -result {*/gain_count.rpt: 2 gain delay paths for 3 island enables}
+
+test gain-garbled {a garbled arrival fails} -body {
+    gain_delay [case timing gain_garbled.rpt] slow
+} -returnCodes error -match glob -result {*/gain_garbled.rpt: unreadable line: 1.50.00   data arrival time}
+
+test gain-mismatch {an arrival that the slack sum contradicts fails} -body {
+    gain_delay [case timing gain_mismatch.rpt] slow
+} -returnCodes error -match glob -result {*/gain_mismatch.rpt: the gain delay path to dump_enable\[0\] arrives at 1.5 and -1.05}
+
+test gain-no-external {a path without its input external delay point fails} -body {
+    gain_delay [case timing gain_no_external.rpt] slow
+} -returnCodes error -match glob -result {*/gain_no_external.rpt: 0 input external delay lines in the gain delay path to dump_enable\[0\], expected 1}
+
+test gain-missing {a missing report fails} -body {
+    gain_delay [case timing absent.rpt] slow
+} -returnCodes error -match glob -result {*/absent.rpt: file not found}
+
 # FIGURES
 
-test figures-slow-setup {setup, borrow and flip-flop slack worst at slow; hold and window worst at fast} -body {
+test figures-slow-setup {setup, borrow, flip-flop slack and gain delay worst at slow; hold and window worst at fast} -body {
     flow_figures [case slow_setup]
-} -result {route_violations 0 setup_slack_ns 12.5 hold_slack_ns 0.21 latch_borrow_ns 1.5 latch_window_ns 48.5 flop_setup_slack_ns 8.75}
+} -result {route_violations 0 setup_slack_ns 12.5 hold_slack_ns 0.21 latch_borrow_ns 1.5 latch_window_ns 48.5 flop_setup_slack_ns 8.75 gain_delay_ns 1.75}
 
-test figures-fast-setup {setup, borrow and flip-flop slack worst at fast; hold and window worst at slow} -body {
+test figures-fast-setup {setup, borrow, flip-flop slack and gain delay worst at fast; hold and window worst at slow} -body {
     flow_figures [case fast_setup]
-} -result {route_violations 3 setup_slack_ns 7.5 hold_slack_ns 0.05 latch_borrow_ns 2.0 latch_window_ns 48.75 flop_setup_slack_ns 7.25}
+} -result {route_violations 3 setup_slack_ns 7.5 hold_slack_ns 0.05 latch_borrow_ns 2.0 latch_window_ns 48.75 flop_setup_slack_ns 7.25 gain_delay_ns 1.25}
+
+test figures-no-gain {a work folder whose fast report has no gain delay section fails} -body {
+    flow_figures [case no_gain]
+} -returnCodes error -match glob -result {*/no_gain/reports/sky130hd/knivel_sar/base/timing_fast.rpt: 0 beginnings and 0 ends of the gain delay section, expected 1 each}
 
 test figures-no-fast {a work folder without the fast report fails} -body {
     flow_figures [case no_fast]

@@ -10,9 +10,10 @@ proc figure {output name} {
 # SP
 
 # ngspice's own control language gives -16.560581 dB at 2.48 GHz and mu of 1.8778522
-# at 2.36 GHz for this case, and with the shunt resistor doubled mu of 1.4761350 at
-# 2.36 GHz and |S11| of 0.17135864 at 2.52 GHz, the top of the sweep, above the band
-# (see the log of tests/cases/meas/two_port.sp).
+# at 2.36 GHz for this case in mode 00, and with the shunt resistor doubled mu of 1.4761350
+# at 2.36 GHz and |S11| of 0.17135864 at 2.52 GHz, the top of the sweep, above the band.
+# In mode 11 it gives -15.688493 dB, mu of 1.5708574, and 1.3445540 and 0.18097236 with
+# the resistor doubled (see the log of tests/cases/meas/two_port.sp).
 test sp-case {figures of the two-port case} -body {
     set run [run_entry sp.tcl [list SIGNOFF_DIR [case sp]]]
     set output [dict get $run stdout]
@@ -20,26 +21,44 @@ test sp-case {figures of the two-port case} -body {
         [near {-16.560581 1e-4} [figure $output s11_max_db]] \
         [near {1.8778522 1e-4} [figure $output mu_min]] \
         [near {1.4761350 1e-4} [figure $output mu_min_ground]] \
-        [near {0.17135864 1e-4} [figure $output s11_peak_ground]]
-} -result {0 4 1 1 1 1}
+        [near {0.17135864 1e-4} [figure $output s11_peak_ground]] \
+        [near {-15.688493 1e-4} [figure $output s11_max_db_11]] \
+        [near {1.5708574 1e-4} [figure $output mu_min_11]] \
+        [near {1.3445540 1e-4} [figure $output mu_min_ground_11]] \
+        [near {0.18097236 1e-4} [figure $output s11_peak_ground_11]]
+} -result {0 16 1 1 1 1 1 1 1 1}
 
-test sp-missing {no sparams.txt fails with no figure} -body {
+# Each mode's figures come from its own files, so mode 01's lie between those of 00 and 10.
+test sp-modes-apart {every mode reads its own files} -body {
+    set output [dict get [run_entry sp.tcl [list SIGNOFF_DIR [case sp]]] stdout]
+    set values {}
+    foreach mode {_01 _10 _11} {
+        lappend values [figure $output mu_min$mode]
+    }
+    expr {[figure $output mu_min] > [lindex $values 0] && [lindex $values 0] > [lindex $values 1]
+        && [lindex $values 1] > [lindex $values 2]}
+} -result 1
+
+test sp-missing {no sparams_00.txt fails with no figure} -body {
     run_entry sp.tcl [list SIGNOFF_DIR [copy_case sp_missing]]
-} -match glob -result {status 1 stdout {} stderr {sp: */sp_missing/sparams.txt: file not found}}
+} -match glob -result {status 1 stdout {} stderr {sp: */sp_missing/sparams_00.txt: file not found}}
 
-test sp-no-ground {no sparams_ground.txt fails with no figure} -body {
-    run_entry sp.tcl [list SIGNOFF_DIR [case sp_no_ground]]
-} -match glob -result {status 1 stdout {} stderr {sp: */sp_no_ground/sparams_ground.txt: file not found}}
+# The sp case without the last mode's poorer-ground file
+test sp-no-ground {no sparams_ground_11.txt fails with no figure} -body {
+    set directory [copy_case sp_no_ground {*}[glob [case sp sparams_*.txt]]]
+    file delete [file join $directory sparams_ground_11.txt]
+    run_entry sp.tcl [list SIGNOFF_DIR $directory]
+} -match glob -result {status 1 stdout {} stderr {sp: */sp_no_ground/sparams_ground_11.txt: file not found}}
 
 # The sp case with one field of S21 turned to nan
 test sp-nan {a nan field fails with no figure} -body {
     run_entry sp.tcl [list SIGNOFF_DIR [case sp_nan]]
-} -match glob -result {status 1 stdout {} stderr {sp: */sp_nan/sparams.txt line 9: not a number: nan}}
+} -match glob -result {status 1 stdout {} stderr {sp: */sp_nan/sparams_00.txt line 9: not a number: nan}}
 
 # Written by two_port.sp with s_2_2 left off its wrdata line
 test sp-three-vectors {a file without S22 fails with no figure} -body {
     run_entry sp.tcl [list SIGNOFF_DIR [case sp_three_vectors]]
-} -match glob -result {status 1 stdout {} stderr {sp: */sparams.txt: header has no vector s_2_2 (header: frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2)}}
+} -match glob -result {status 1 stdout {} stderr {sp: */sparams_00.txt: header has no vector s_2_2 (header: frequency s_1_1 s_1_1 s_2_1 s_2_1 s_1_2 s_1_2)}}
 
 test sp-no-directory {an unset SIGNOFF_DIR fails} -body {
     run_entry sp.tcl {}

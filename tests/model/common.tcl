@@ -57,19 +57,14 @@ proc write_columns {path columns} {
 }
 
 proc cexp {phase} {
-    list [expr {cos($phase)}] [expr {sin($phase)}]
+    ::math::complexnumbers::exp [list 0.0 $phase]
 }
 
 proc cscale {factor x} {
-    lassign $x a b
-    list [expr {$factor * $a}] [expr {$factor * $b}]
+    knivel::model::cmul [list $factor 0.0] $x
 }
 
-proc cadd {x y} {
-    lassign $x a b
-    lassign $y c d
-    list [expr {$a + $c}] [expr {$b + $d}]
-}
+interp alias {} cadd {} ::math::complexnumbers::+
 
 proc frequencies {start stop step} {
     set count [expr {int(round(($stop - $start) / $step))}]
@@ -88,10 +83,12 @@ set truth {
 
 # Writes band.txt and gate.txt of a circuit that is the model itself, driven from a 50 ohm
 # source, with an excess phase lag of delay seconds at the output and a quadratic term in
-# the gate sweep. Options override the truth above and the sweeps.
+# the gate sweep. Options override the truth above and the sweeps, share scales the drain
+# current that reaches the tank but not the gate sweep, and band names the band file.
 proc write_transistor_run {directory args} {
     set p [dict merge $::truth {
         second 0.1 delay 20e-12 start 1.5e9 stop 3.5e9 step 10e6 gate_step 5e-3 gate_span 60e-3
+        share 1.0 band band.txt
     } $args]
     dict with p {}
 
@@ -107,14 +104,14 @@ proc write_transistor_run {directory args} {
         set i [knivel::model::cdiv {1.0 0.0} [cadd {50.0 0.0} $impedance]]
         set vgs [knivel::model::cdiv $i [list 0.0 [expr {$w * $cin}]]]
         set zt [knivel::model::cdiv {1.0 0.0} [list [expr {1.0 / $rt}] [expr {$w * $ct - 1.0 / ($w * $lt)}]]]
-        set out [cscale [expr {-$gm}] [knivel::model::cmul [knivel::model::cmul $vgs $zt] [cexp [expr {-$w * $delay}]]]]
+        set out [cscale [expr {-$share * $gm}] [knivel::model::cmul [knivel::model::cmul $vgs $zt] [cexp [expr {-$w * $delay}]]]]
         lappend emf {1.0 0.0}
         lappend input [knivel::model::cmul $i $impedance]
         lappend current $i
         lappend tank $out
         lappend output [cscale $af $out]
     }
-    write_columns [file join $directory band.txt] [list frequency $frequency v(emf) $emf \
+    write_columns [file join $directory $band] [list frequency $frequency v(emf) $emf \
         v(rfin) $input v(rfout) $output v(xdut.out) $tank i(vsense) $current]
 
     # The source follows the gate by 5% of the sweep, so the sweep is not the gate voltage.
@@ -132,24 +129,47 @@ proc write_transistor_run {directory args} {
     return $directory
 }
 
-# Writes noise.txt and the model's three noise runs at 2.40, 2.44 and 2.48 GHz for a
-# transistor noise of en and in, from a floor and the gains of each unit source.
-proc write_noise_run {directory en in {floor 3.0e-10} {voltageGain {0.85 0.80 0.75}} {currentGain {2400 2500 2600}}} {
-    set frequency {2.40e9 2.44e9 2.48e9}
-    set target {}
-    set voltage {}
-    set current {}
-    set floors {}
-    foreach a $voltageGain b $currentGain {
-        lappend floors $floor
-        lappend target [expr {sqrt($floor ** 2 + $en ** 2 * $a + $in ** 2 * $b)}]
-        lappend voltage [expr {sqrt($floor ** 2 + 1e-18 * $a)}]
-        lappend current [expr {sqrt($floor ** 2 + 1e-24 * $b)}]
+# NOISE RUNS
+
+# Each source of the synthetic noise runs is a resistance and a series inductance before a
+# 10 pF block, like the board's, so that the reactance moves across the band.
+set noise_sources {0 {50.0 10.7e-9} 1 {50.0 8.025e-9} 2 {50.0 13.375e-9} 3 {100.0 10.7e-9}}
+
+proc source_impedance {source frequency} {
+    lassign [dict get $::noise_sources $source] resistance inductance
+    set w [knivel::model::omega $frequency]
+    list $resistance [expr {$w * $inductance - 1.0 / ($w * 10e-12)}]
+}
+
+# Input noise of a two-port with en, in and the correlation c = <in en*>/(in en), whose
+# imaginary part scales with f/fc as the model's does, behind a source impedance zs. It is
+# |en x + zs in (c' x + sqrt(1 - |c|^2) y)|^2 for independent unit noises x and y, and a
+# magnitude above 1 gives the noise of no physical two-port.
+proc two_port_noise {en in magnitude phase frequency zs floor} {
+    set radians [expr {$phase * acos(-1.0) / 180.0}]
+    set w [expr {$frequency / 2.44e9}]
+    set correlated [list [expr {$magnitude * cos($radians)}] [expr {$w * $magnitude * sin($radians)}]]
+    set shared [cadd [list $en 0.0] [knivel::model::cmul $zs [cscale $in $correlated]]]
+    set separate2 [expr {([knivel::model::cabs $zs] * $in) ** 2 * (1.0 - $magnitude * $magnitude)}]
+    expr {sqrt($floor ** 2 + [knivel::model::cabs $shared] ** 2 + $separate2)}
+}
+
+# Writes the transistors' noise of one mode at each source for a known en, in and
+# correlation, and the model's floor and unit cases at the same points.
+proc write_noise_run {directory mode en in magnitude phase {floor 3.0e-10} {sources {}}} {
+    if {$sources eq ""} {
+        set sources [dict keys $::noise_sources]
     }
-    write_columns [file join $directory noise.txt] [list frequency $frequency inoise_spectrum $target]
-    write_columns [file join $directory noise_floor.txt] [list frequency $frequency inoise_spectrum $floors]
-    write_columns [file join $directory noise_voltage.txt] [list frequency $frequency inoise_spectrum $voltage]
-    write_columns [file join $directory noise_current.txt] [list frequency $frequency inoise_spectrum $current]
+    set frequency {2.40e9 2.44e9 2.48e9}
+    set cases {floor {0 0 0 0} voltage {1e-9 0 0 0} current {0 1e-12 0 0} real {1e-9 1e-12 1 0} imaginary {1e-9 1e-12 1 90}}
+    foreach source $sources {
+        set target [lmap f $frequency {two_port_noise $en $in $magnitude $phase $f [source_impedance $source $f] $floor}]
+        write_columns [file join $directory noise_${mode}_$source.txt] [list frequency $frequency inoise_spectrum $target]
+        dict for {case unit} $cases {
+            set spectrum [lmap f $frequency {two_port_noise {*}$unit $f [source_impedance $source $f] $floor}]
+            write_columns [file join $directory unit_${case}_${mode}_$source.txt] [list frequency $frequency inoise_spectrum $spectrum]
+        }
+    }
     return $directory
 }
 

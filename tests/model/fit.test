@@ -19,6 +19,29 @@ proc parallel {frequency resistance inductance capacitance {delay 0.0}} {
     }
 }
 
+# LEAST SQUARES
+
+test least-squares-line {a line through noisy points} -body {
+    lassign [least_squares {{1.0 0.0 1.0} {1.0 1.0 2.9} {1.0 2.0 5.1} {1.0 3.0 7.0}}] intercept slope
+    dict create intercept $intercept slope $slope
+} -match within -result {intercept 0.97 1e-9 slope 2.02 1e-9}
+
+test least-squares-singular {two equal columns fail} -body {
+    least_squares {{1.0 1.0 1.0} {2.0 2.0 2.0} {3.0 3.0 3.1}}
+} -returnCodes error -result {least squares: singular fit}
+
+test least-squares-short {two rows for three coefficients fail} -body {
+    least_squares {{1.0 0.0 0.0 1.0} {0.0 1.0 0.0 2.0}}
+} -returnCodes error -result {least squares: 2 rows for 3 coefficients}
+
+test least-squares-one {one coefficient} -body {
+    least_squares {{1.0 2.0} {2.0 4.2}}
+} -match near -result {2.08 1e-12}
+
+test least-squares-zero {one coefficient with a zero column fails} -body {
+    least_squares {{0.0 2.0} {0.0 4.2}}
+} -returnCodes error -result {least squares: singular fit}
+
 # INPUT
 
 test input-series {a series RLC is recovered within 1%} -body {
@@ -125,46 +148,105 @@ test cubic-flat {a sweep at one voltage fails} -body {
 
 # NOISE
 
-test noise-known {known en and in are recovered within 1%} -body {
-    set directory [write_noise_run [folder noise_known] 0.5e-9 3.4e-12]
-    fit_noise $directory 2.44e9
-} -match within -result {en 0.5e-9 0.01 in 3.4e-12 0.01}
+proc fit_noise_of {directory {sources {0 1 2 3}}} {
+    fit_noise $directory 00 $sources 2.44e9
+}
 
-# The transistor noise rises with frequency faster than the unit current source's, which
-# asks for a negative en^2, so en is held at zero and in meets the centre exactly.
-test noise-bound {en held at zero, the centre met exactly} -body {
-    set directory [write_noise_run [folder noise_bound] 0.0 3.4e-12]
-    set target [lmap gain {2300 2500 2700} {expr {sqrt(9e-20 + 3.4e-12 ** 2 * $gain)}}]
-    write_columns [file join $directory noise.txt] [list frequency {2.40e9 2.44e9 2.48e9} inoise_spectrum $target]
-    set fit [fit_noise $directory 2.44e9]
-    list [dict get $fit en] [expr {abs([dict get $fit in] / 3.4e-12 - 1.0) < 1e-6}]
-} -result {0.0 1}
+test noise-known {known en, in and correlation are recovered within 0.1%} -body {
+    fit_noise_of [write_noise_run [folder noise_known] 00 0.5e-9 3.4e-12 0.6 120.0]
+} -match within -result {en 0.5e-9 1e-3 in 3.4e-12 1e-3 correlation 0.6 1e-3 correlation_phase 120.0 1e-3}
 
-test noise-bound-voltage {in held at zero when the noise falls fast} -body {
-    set directory [write_noise_run [folder noise_bound_voltage] 0.5e-9 0.0]
-    set target [lmap gain {0.90 0.80 0.70} {expr {sqrt(9e-20 + 0.5e-9 ** 2 * $gain)}}]
-    write_columns [file join $directory noise.txt] [list frequency {2.40e9 2.44e9 2.48e9} inoise_spectrum $target]
-    set fit [fit_noise $directory 2.44e9]
-    list [expr {abs([dict get $fit en] / 0.5e-9 - 1.0) < 1e-6}] [dict get $fit in]
-} -result {1 0.0}
+# The same two-port with the phase of its correlation negated, which a swapped sign of the
+# imaginary part would confuse with the case above.
+test noise-negative-phase {a correlation at -120 degrees is told from one at +120} -body {
+    fit_noise_of [write_noise_run [folder noise_negative] 00 0.5e-9 3.4e-12 0.6 -120.0]
+} -match within -result {en 0.5e-9 1e-3 in 3.4e-12 1e-3 correlation 0.6 1e-3 correlation_phase -120.0 1e-3}
+
+test noise-strong {a correlation of 0.98 at 75 degrees within 0.1%} -body {
+    fit_noise_of [write_noise_run [folder noise_strong] 00 1.3e-9 6.3e-12 0.98 75.0]
+} -match within -result {en 1.3e-9 1e-3 in 6.3e-12 1e-3 correlation 0.98 1e-3 correlation_phase 75.0 1e-3}
+
+test noise-no-voltage {a two-port without a noise voltage gives en under 1 pV} -body {
+    set fit [fit_noise_of [write_noise_run [folder noise_no_voltage] 00 0.0 3.4e-12 0.0 0.0]]
+    list [expr {[dict get $fit en] < 1e-12}] [within {in 3.4e-12 1e-3} $fit]
+} -result {1 1}
+
+# Noise that asks for |c| = 1.01 belongs to no two-port, so the correlation is held at its
+# bound of 1, and the noise at every point stays within 0.05 dB of the noise that asked for it.
+test noise-bound {a correlation above 1 is held at 1} -body {
+    set directory [write_noise_run [folder noise_bound] 00 1.3e-9 6.3e-12 1.01 75.0]
+    set fit [fit_noise_of $directory]
+    set error [knivel::model::worst_noise_error [knivel::model::noise_points $directory 00 {0 1 2 3}] $fit 2.44e9]
+    list [dict get $fit correlation] [expr {$error < 0.05}] [within {en 1.3e-9 0.05 in 6.3e-12 0.05} $fit]
+} -result {1.0 1 1}
 
 test noise-floor {a model floor above the transistor noise fails} -body {
-    set directory [write_noise_run [folder noise_floor] 0.1e-9 0.1e-12 3.0e-10]
-    write_columns [file join $directory noise.txt] {frequency {2.40e9 2.44e9 2.48e9} inoise_spectrum {2.9e-10 2.9e-10 2.9e-10}}
-    fit_noise $directory 2.44e9
-} -returnCodes error -result {noise: the model without its sources is as noisy as the transistors at the centre}
+    set directory [write_noise_run [folder noise_floor] 00 0.1e-9 0.1e-12 0.0 0.0]
+    write_columns [file join $directory noise_00_0.txt] {frequency {2.40e9 2.44e9 2.48e9} inoise_spectrum {2.9e-10 2.9e-10 2.9e-10}}
+    fit_noise_of $directory
+} -returnCodes error -result {noise: the model without its sources is as noisy as the transistors at 2.4e+09 Hz, source 0}
 
 test noise-frequencies {model noise at other frequencies fails} -body {
-    set directory [write_noise_run [folder noise_frequencies] 0.5e-9 3.4e-12]
-    write_columns [file join $directory noise_current.txt] {frequency {2.40e9 2.45e9 2.48e9} inoise_spectrum {1e-9 1e-9 1e-9}}
-    fit_noise $directory 2.44e9
-} -returnCodes error -match glob -result {*/noise_current.txt: frequencies differ from noise.txt}
+    set directory [write_noise_run [folder noise_frequencies] 00 0.5e-9 3.4e-12 0.6 120.0]
+    write_columns [file join $directory unit_current_00_1.txt] {frequency {2.40e9 2.45e9 2.48e9} inoise_spectrum {1e-9 1e-9 1e-9}}
+    fit_noise_of $directory
+} -returnCodes error -match glob -result {*/unit_current_00_1.txt: frequencies differ from noise_00_1.txt}
 
 test noise-missing {a missing model noise run fails} -body {
-    set directory [write_noise_run [folder noise_missing] 0.5e-9 3.4e-12]
-    file delete [file join $directory noise_voltage.txt]
-    fit_noise $directory 2.44e9
-} -returnCodes error -match glob -result {*/noise_voltage.txt: file not found}
+    set directory [write_noise_run [folder noise_missing] 00 0.5e-9 3.4e-12 0.6 120.0]
+    file delete [file join $directory unit_voltage_00_2.txt]
+    fit_noise_of $directory
+} -returnCodes error -match glob -result {*/unit_voltage_00_2.txt: file not found}
+
+test noise-three-sources {three sources fail} -body {
+    fit_noise_of [write_noise_run [folder noise_three] 00 0.5e-9 3.4e-12 0.6 120.0 3.0e-10 {0 1 2}] {0 1 2}
+} -returnCodes error -result {noise: 3 sources, a fit of en, in and their correlation needs at least 4}
+
+test noise-model {the model's noise of the known case meets the transistors'} -body {
+    set directory [write_noise_run [folder noise_model] 00 0.5e-9 3.4e-12 0.6 120.0]
+    set points [knivel::model::noise_points $directory 00 {0 1 2 3}]
+    knivel::model::worst_noise_error $points {en 0.5e-9 in 3.4e-12 correlation 0.6 correlation_phase 120.0} 2.44e9
+} -match near -result {0.0 1e-6}
+
+test noise-model-error {a noise current 10% high is seen in the worst noise error} -body {
+    set directory [write_noise_run [folder noise_model_error] 00 0.0 3.4e-12 0.0 0.0 0.0]
+    set points [knivel::model::noise_points $directory 00 {0 1 2 3}]
+    knivel::model::worst_noise_error $points {en 0.0 in 3.74e-12 correlation 0.0 correlation_phase 0.0} 2.44e9
+} -match near -result {0.827854 1e-5}
+
+# RECORDED NOISE RUNS
+
+# Mode 11 of the model bench at tt and at ff, 85 C, on the schematic, with the figures that
+# the bench printed for them.
+proc recorded {corner} {
+    set directory [file join $::root tests cases model $corner]
+    set points [knivel::model::noise_points $directory 11 {0 1 2 3}]
+    set fit [knivel::model::noise_fit $points 2.44e9]
+    dict set fit error [knivel::model::worst_noise_error $points $fit 2.44e9]
+    return $fit
+}
+
+test noise-recorded-typical {the recorded tt run fits inside the physical noise} -body {
+    recorded tt_027C_1v80
+} -match within -result {
+    en 6.70269e-9 1e-4 in 31.2126e-12 1e-4 correlation 0.997228 1e-5 correlation_phase 72.6687 1e-4 error 0.0576324 1e-3
+}
+
+# Its free fit asks for |c| = 1.013.
+test noise-recorded-bound {the recorded ff, 85 C run holds the correlation at 1} -body {
+    recorded ff_085C_1v98
+} -match within -result {
+    en 8.07843e-9 1e-4 in 37.6953e-12 1e-4 correlation 1.0 1e-12 correlation_phase 72.24 1e-4 error 0.220607 1e-3
+}
+
+test noise-recorded-garbled {a garbled recorded number fails} -body {
+    set directory [folder recorded_garbled]
+    foreach path [glob -directory [file join $::root tests cases model tt_027C_1v80] *.txt] {
+        file copy $path $directory
+    }
+    replace_in_file [file join $directory unit_real_11_2.txt] "e-10 " "e-1.0 "
+    knivel::model::noise_points $directory 11 {0 1 2 3}
+} -returnCodes error -match glob -result {*/unit_real_11_2.txt line 2: not a number: *e-1.0}
 
 # 4kT0Rs of input noise doubles the noise power: NF = 10 log10(2) dB.
 test nf-known {NF of a noise equal to the source's} -body {
