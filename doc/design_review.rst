@@ -21,7 +21,7 @@ First review
      - high
      - M1, M2 and their replicas at L = 0.3 µm (first L = 0.25 µm, see C2). M1 is 144 µm wide (43 µm²), M1r 18 µm (5.4 µm²), gm/Id about 7 at tt.
      - Rows trim_error and trim_error_3sigma, 30 fixed-seed samples at each of the five corners at 1.62 V, sign-off run.
-     - Met, −3.60% to +2.69% over 150 samples, and mean ± 3 sigma within −5.29% and +4.82%.
+     - Met, −4.80% to +4.28% over 150 samples, and mean ± 3 sigma within −6.16% and +4.95%.
    * - R2
      - A half-unit leg that is on during the search and off after it moves the error to −0.5 to −1.5 LSB, and nothing drives it.
      - high
@@ -33,13 +33,13 @@ First review
      - high
      - nfet reference diode, 18 base units (17 since D2), unit current 1/7 of the reference, VCAS from a stacked diode pair below VDD.
      - Code printed by the trim, whole and search decks at every corner. Crossing runs outside CI.
-     - Codes 8 to 22 at the five corners and 16 to 25 over the mismatch run at 1.62 V, none at 0 or 31. The crossings give 7 to 24, recorded in the design notes.
+     - Codes 8 to 22 at the five corners and 16 to 24 over the mismatch run at 1.62 V, none at 0 or 31. The crossings give 7 to 24, recorded in the design notes.
    * - R4
      - A comparator that evaluates on the rising edge judges the previous code, and a target between codes 20 and 21 ends at 24.
      - high
      - The comparator evaluates on the falling edge, and its latch holds the decision until the next rising edge.
      - Logic bench with a comparator model that answers half a cycle late. Whole bench code against the search decks' code at every corner.
-     - Met. The whole bench chose 13, 22, 19, 9 and 8 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the same codes as the search decks, and the search decks' code at all eight crossings.
+     - Met. The whole bench chose 13, 22, 19, 9 and 7 at tt, ss −20 C, ss 85 C, ff −20 C and ff 85 C, the search decks' codes but at ff 85 C, where they choose 8 (C1), and the search decks' code at all eight crossings.
    * - R5
      - A search that steps with alterparam and reset re-reads the kit six times a sample, and a changed draw would split the decisions and the final current between circuits.
      - high
@@ -51,31 +51,31 @@ First review
      - medium
      - res_high_po segments of 5.73/0.51 µm in parallel in the replica source, now nine (11.3 Ω at tt) against Ls of 1.0 nH, to centre the ratio over the resistor corners (see C2).
      - Row trim_error_nominal, trim bench at tt without mismatch, limit ±1.5%.
-     - Met, −0.16%.
+     - Met, −0.17%.
    * - R7
      - Kickback lands on REP behind 1 kΩ and 50 fF while VREF sits on a large MIM, and the 28 mV error always lowers the current.
      - high
      - Equal 2 pF MIMs (32 by 32 µm) from REP and VREF to VDD.
      - Row trim_error_nominal. Whole bench code against the search decks' code.
-     - Met, −0.16% at tt, and the codes agree at every corner.
+     - Met, −0.17% at tt. The codes agree at four corners and all eight crossings (C1 for ff, 85 C).
    * - R8
      - A 100 fF pad was left out of the match, and S11 reaches −7.4 dB at ss, 85 C.
      - medium
      - Every bench carries a 50 fF bare-pad estimate at RFIN. The match was sized with it and retuned on the extracted core (Ls 1.0 nH, Lg 10.8 nH), and again in the package (Lg 10.7 nH, D5).
      - Rows s11 and nf at every corner, sign-off run.
-     - Met in the package, S11 −21.6 dB or better and NF 3.17 dB or less.
+     - Met in the package, S11 −20.8 dB or better and NF 3.04 dB or less in mode 00.
    * - R9
      - At ff, 1.98 V the full code draws about 14 mA, and an untrimmed buffer tail swings from 0.5 to 1.6 mA.
      - medium
      - Coils and metal are sized for 15 mA, and the buffer tail copies the mirror diode from VBIAS.
      - Row idd at tt. A full-code run at ff, 1.98 V among the crossings.
-     - idd met, 5.94 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 13.5 mA (``make crossings``).
+     - idd met, 5.98 mA. At the full code at ff, −20 C, 1.98 V the analog part draws 13.3 mA (``make crossings``).
    * - R10
      - With VCAS at VDD, M2r stays in saturation at ff, 85 C, 1.62 V by only 40 mV.
      - medium
      - VCAS comes from a stacked nfet diode pair fed with 8 units, and its feed saturates near VDD at 1.62 V, which leaves M2r more room.
      - Row trim_error at ff, 85 C with the supply at 1.62 V, which is this crossing, and the whole bench there among the crossings.
-     - Met, −3.07% to +1.63% over 30 samples, and −0.10% settled in the whole bench at the crossing (``make crossings``).
+     - Met, −3.84% to +2.32% over 30 samples, and −0.13% settled in the whole bench at the crossing (``make crossings``).
 
 Second review
 -------------
@@ -95,7 +95,7 @@ Second review
      - high
      - The board DC block is 10 pF (0.5 µs), and the logic waits 25 clocks before the first decision, 32 in all.
      - The whole bench releases RST_N 0.12 µs after VDD settles. Row whole_current_error holds the settled core current within ±8% of 8·Vref/Rrep at every corner.
-     - Met, −0.16% to +0.73%.
+     - Met, −2.94% to +0.31%.
    * - S2
      - Gain, S11 and NF can pass on schematics, while the specification asks for extracted transistors. 25 fF of layout at the gate would take S11 from −8 dB to about −5 dB.
      - high
@@ -107,13 +107,13 @@ Second review
      - medium
      - The drawn core is one layout cell with one parent schematic that holds lna_core, bias_dac and replica, and one analog configuration.
      - DRC, LVS and extraction of that cell, core sign-off run.
-     - Met, SIGNOFF PASS, 85 devices and 15 ports matched.
+     - Met, SIGNOFF PASS, 151 devices and 23 ports matched.
    * - S4
      - The model row has only a maximum of 1 dB on gain_error_db, so a model that reads 6 dB low passes.
      - high
      - gain_error_db is the absolute difference between model and transistor gain, tested with the model both too high and too low.
      - Row model_gain at the five corners, sign-off run, and the tcltest cases of the model fit with the model too high and too low.
-     - Met, 0.053 to 0.116 dB in the package. The fit meets no point exactly, so the figure is a residual.
+     - Met, 0.041 to 0.128 dB in mode 00 in the package, and at most 0.727 dB in the other modes. The fit meets no point exactly, so the figure is a residual.
 
 Third review
 ------------
@@ -135,13 +135,13 @@ The first cut was read as built and its held corners and crossings were run. The
      - medium
      - The cause is the gate of M1, which lags VBIAS by up to 32 mV during the search through Rbias and the board DC block (0.55 µs), so Rbias feeds up to 0.6 µA into the mirror diode and shifts the replica current by up to about 0.4%. We record the decision shift with its size, and the whole bench reads its settled window from 2 to 3 µs after DONE.
      - Whole bench code against the search decks' code at the five corners (sign-off run) and at the eight crossings (``make crossings``), both extracted.
-     - Codes agree everywhere in the final design. During the work the schematic at tt gave 9 against 10, both valid trims (design notes, gate of M1 off its bias).
+     - Codes agree at four corners. At ff, 85 C, 1.98 V the whole bench now chooses 7 against the search decks' 8, settled at −2.94%, because a decision there lies within 0.1% of its boundary (design notes, Whole-circuit code at ff, 85 C). During the work the schematic at tt gave 9 against 10, both valid trims (design notes, gate of M1 off its bias).
    * - C2
      - At ss, −20 C, 1.62 V mean + 3 sigma of the trim error was +7.99%, with no margin to ±8%.
      - medium
      - Three recorded attempts. The third was kept: the cascode rows, replicas, mirror diode and VCAS stack at L = 0.3 µm, the match retuned, and the replica source resistor recentred. A project row holds mean ± 3 sigma to the specification's ±8%.
      - Row trim_error_3sigma at the five corners and 1.62 V, sign-off run.
-     - Met, within −5.29% and +4.82%, inside our target of ±6%.
+     - Met, within −6.16% and +4.95%. The low end passes our own ±6% target at ff, −20 C since the gain step gave the channel's cascode its own stack (design notes, Gain step).
    * - C3
      - The comparator and buffer sheets were typed out by a script, with their reasons in the script.
      - low
@@ -159,30 +159,30 @@ The first cut was read as built and its held corners and crossings were run. The
      - high
      - M1 and M2 are eight six-finger islands beside six-finger M1r and M2r, drawn with the same pitch and ends. The schematic repeats the instances with the drawn sa, sb and sd of 0.29 µm, measured on the GDS.
      - Row core_ratio at the five corners, on the extraction (core sign-off run) and on the schematic with stress (``signoff sim signoff/knivel_core.toml core_ratio --schematic``).
-     - Met, 7.906 to 8.028 extracted and 7.908 to 8.030 on the schematic.
+     - Met, 7.906 to 8.027 extracted. On the schematic 7.908 to 8.030 before the gain step, not run since.
    * - V3
      - The model is fitted to whatever the transistors give, so a planted circuit fault moves both and gain_error_db cannot catch it.
      - medium
      - A row on the model's own gain, which the fault must fail.
      - Row model_gain_db at the five corners, and the planted fault tank_capacitor_oversized, sign-off run.
-     - Met, 15.55 to 17.84 dB. The fault drops the model's gain below 10 dB at every corner while gain_error_db stays small.
+     - Met, 16.24 to 17.92 dB. The fault drops the model's gain below 10 dB while gain_error_db stays small.
    * - V4
      - signoff runs only benches that a row names, so the untrimmed bench would never run, and a code held from 1.8 V would mostly show the supply step.
      - medium
      - A stretch row untrimmed_error at ±8% with 30 samples at the five corners and 1.62 V. The held code, 20 since the DAC was recentred (22 before), is the one that the search picks at tt and 1.62 V without mismatch on the extracted core.
      - Row untrimmed_error, sign-off run.
-     - Printed, −13.86% to +9.41%, missed in 14 of 150 samples, beside −3.60% to +2.69% trimmed.
+     - Printed, −12.37% to +6.59%, missed in 7 of 150 samples, beside −4.80% to +4.28% trimmed.
    * - V5
      - A linear model has no third-order products, so its IIP3 is unbounded.
      - medium
      - A third-order term in the model's transconductance, fitted from a DC sweep of the core's gate.
      - The model bench's IIP3 at tt against the recorded iip3 run (``make iip3``).
-     - Done. In the package the model gives −1.96 dBm at tt and the transistors −5.58 dBm, so the model is 3.6 dB optimistic, as the datasheet states.
+     - Done. In the package the model gives −1.98 dBm at tt in mode 00 and the transistors −6.36 dBm, so the model is 4.4 dB optimistic, as the datasheet states.
 
 Fourth review
 -------------
 
-The signed-off design was run on cases that its own sign-off did not make: a packaged supply and ground, a single-tone compression sweep, a mismatch run with another seed and one at a crossing. The plan for the gain step, the second channel and the standby was then read by one more reviewer, who worked it by hand calculation. D1 to D5 bear on the design as it stands and are built. B1 to B5 bear on the gain step and the second channel, which are not built yet.
+The signed-off design was run on cases that its own sign-off did not make: a packaged supply and ground, a single-tone compression sweep, a mismatch run with another seed and one at a crossing. The plan for the gain step, the second channel and the standby was then read by one more reviewer, who worked it by hand calculation. D1 to D5 bear on the design before the gain step and are built. B2, B4 and B5 bear on the gain step, which is built. B1 and B3 bear on the second channel and the standby, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -199,31 +199,31 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
      - high
      - Every deck feeds the IP through the package subcircuit of the fixture, with a bond wire on VDD and on VDDREP. The tuning MIM goes from OUT to VDD, the buffer's drain returns there too, and 40 pF of decoupling sits between VDD and VSS, half of it damped (design notes, Package).
      - Rows gain, s11, nf, stability, function and function_typical at every corner in the package fixture, sign-off run.
-     - Met in the package. Gain 15.55 to 17.72 dB, S11 −21.6 dB or better, NF 3.17 dB or less, mu 1.29 or more, whole-circuit tone 15.77 dB or more.
+     - Met in the package. Gain 16.23 to 17.81 dB, S11 −20.8 dB or better, NF 3.04 dB or less, mu 1.25 or more, whole-circuit tone 15.95 dB or more, in mode 00.
    * - D2
      - At ss, −20 C, 1.62 V with low R and C the search picked code 29, and 11 of 60 mismatch samples ended at code 31, one of them out of range with its replica 4.6% short.
      - medium
      - The DAC leg switches were too narrow and dropped up to 0.6 V at that crossing, which took the upper legs out of saturation. The switches are 4 µm wide and the base is 17 units, which centres the codes (design notes, Trim range at the crossings).
      - Codes printed by the trim and whole benches at every corner (sign-off run) and crossing (``make crossings``), and the trim bench's mismatch run at the crossings of highest and lowest code.
-     - Met. Codes 8 to 22 at the five corners and 7 to 24 at the crossings without mismatch. Over 30 samples at the crossings of highest and lowest code, codes 20 to 27 and 5 to 9, errors −3.68% to +3.20%.
+     - Met. Codes 8 to 22 at the five corners and 7 to 24 at the crossings without mismatch. Over 30 samples at the crossings of highest and lowest code, codes 20 to 25 and 5 to 8, errors −4.19% to +3.25%.
    * - D3
      - Recorded, not a fault. The input 1 dB compression point in high gain is about −16 dBm at tt, set by the buffer, whose 1 mA tail must swing the mixer's 200 fF.
      - —
      - The compression point is a record, made by ``make p1db``, for the gain step to raise.
      - ``make p1db`` at tt on the extracted core in the package fixture.
-     - Recorded, −15.96 dBm at tt in the package (−15.72 dBm with the ideal supply before it), datasheet, Linearity.
+     - Recorded at tt in the package: −16.62 dBm in mode 00 since the buffer's wider follower (−15.96 dBm before it, −15.72 dBm with the ideal supply), and −12.29, −10.52 and −10.29 dBm in modes 01, 10 and 11, where M1 compresses (datasheet, Linearity).
    * - D4
      - The setup slack reads 0.00 ns, the borrowing path into the comparator clock gate's latch, while the flip-flop paths keep about 8.8 ns. The figure says nothing of the margin.
      - low
      - The flow's report gives the latch's time borrowed, the window left to it and the worst setup slack of the other paths. The flow bench prints them beside the row's figure, and the datasheet gives them.
      - Flow bench, sign-off run, and the tcltest cases of the flow's report.
-     - Done. The latch borrows 1.35 ns and keeps 49.01 ns of its window, and the other paths keep 8.84 ns, at the slow corner (datasheet, Calibration logic).
+     - Done. The latch borrows 1.37 ns and keeps 48.98 ns of its window, and the flip-flop paths keep 8.89 ns, at the slow corner (datasheet, Calibration logic).
    * - D5
      - With VDD through a bond wire and VSS through 0.2 nH, |S11| reached +0.2 dB near 1.2 GHz and mu fell to −1.2, next to the resonance of the supply wire with the decoupling.
      - high
      - VSS reaches the board through 0.1 nH in every fixture, with the pad and the mixer on the die. The supply resonance is damped by the decoupling's 8 Ω half, and the match is set with the downbond in the degeneration.
      - Row stability at every corner, and rows stability_ground and input_passive_ground with the downbonds doubled to 0.2 nH, sp bench, sign-off run.
-     - Met. mu 1.29 or more with the downbonds at 0.1 and at 0.2 nH, and |S11| at most 0.99983 from 0.1 to 20 GHz with 0.2 nH.
+     - Met in every gain mode. mu 1.25 or more with the downbonds at 0.1 and at 0.2 nH, and |S11| at most 0.99983 from 0.1 to 20 GHz with 0.2 nH.
    * - B1
      - Two channels on one bonded VDD leave the victim's output only about 3.6 dB below the aggressor's with the tank returned to VSS.
      - high
@@ -233,9 +233,9 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
    * - B2
      - A gain step that switches bypass MIMs onto the shared VCAS drops it by about 0.58 V for about 140 ns, which takes the other channel's M1 out of saturation and can spoil a search.
      - high
-     - Each channel its own VCAS feed and bypass, series and shunt gate switches on the islands, and the enables held at mode 00 during a search.
-     - The victim bench, the core current in every mode and the trim row.
-     - Not built yet.
+     - The channel's cascode has its own feed and diode stack, VCAS1, with 8 pF of MIM, apart from the replica's VCAS. Each switched island's gate reaches VCAS1 through a 48/0.15 µm pfet, 57 to 92 Ω over the five corners, and is pulled to VSS by a 1 µm shunt nfet when off. The decode holds the enables at 00 until DONE.
+     - Rows core_current_01, core_current_10 and core_current_11 and step_time at every corner (sign-off run). The logic bench steps the pins through every mode during reset, settle and search and checks that the enables and the search do not move. The victim row waits for the second channel.
+     - Met for one channel. The core current moves by 0.003% or less between modes, a step dips VCAS1 by about 45 mV on the schematic at ss, −20 C, and settles the current in Lout within 2% in 5.1 ns or less, and the logic bench has 0 failures. Splitting the stacks adds their mismatch to the trim (design notes, Channel cascode bias and the trim's spread).
    * - B3
      - 19 flops and their clock buffer toggling at 10 MHz draw about 5.8 µA, against a standby limit of 1 µA.
      - high
@@ -245,12 +245,12 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
    * - B4
      - A gain step synchronised through three clocks uses the whole 300 ns, before the switched gates settle.
      - high
-     - The gain pins are decoded combinationally, held at 00 during a search, with gate switches sized for 8 ns.
-     - The step-time row.
-     - Not built yet.
+     - The gain pins are decoded combinationally, held at 00 during a search, with gate switches whose time constant is under 0.1 ns at ss, −20 C, 1.62 V.
+     - Row step_time at every corner, from the enable edge to the current in Lout within 2% of its final value for 00 to 11, 11 to 00 and 00 to 01, and row gain_decode_delay, the flow's bound of 10 ns from the pins to the enables (sign-off run).
+     - Met. Step time 3.92 to 5.10 ns, decode delay 1.89 ns at the slow corner in the flow and 0.18 to 0.51 ns at transistor level, so under 8 ns from the pins against 100 ns.
    * - B5
      - Tone-based step and wake rows would take hours a corner on the doubled netlist.
      - medium
-     - Step and wake are read on DC currents from tone-free transients, and the tone-based figures are records.
-     - The CI time on 8 cores.
-     - Not built yet.
+     - The step is read on the DC current in Lout from a tone-free transient, every small-signal deck runs all four modes after one search, and the tone-based figures (compression point and IIP3 in every mode, the tone's envelope through a step) are records at tt. The search decks decide 5 ns into each step from its own operating point.
+     - ``bash .ci/run`` on a clean clone, on 8 cores, and ``make p1db``, ``make iip3`` and ``make envelope``.
+     - Met for the gain step. CI took 21 min 37 s on 8 cores from a clean clone with an empty HOME, against 17 min 27 s before the gain step. The wake rows wait for the standby.
