@@ -5,7 +5,6 @@ namespace eval knivel::envelope {
     variable periods 2
     variable band 0.5
     variable tail 50e-9
-    variable resistance 50.0
 }
 
 proc knivel::envelope::fail {message} {
@@ -93,7 +92,7 @@ proc knivel::envelope::steps {path vdd} {
             }
         }
         lappend result [dict create \
-            from [knivel::step::mode_at $data [expr {$pin - 5e-9}] $threshold] \
+            from [knivel::step::mode_at $data [expr {$pin - $knivel::step::together}] $threshold] \
             to [knivel::step::mode_at $data [expr {$stop - $tail}] $threshold] \
             gain $final settle [expr {$settled - $pin}]]
     }

@@ -614,11 +614,10 @@ proc knivel::model::step_fit {full stepped} {
 # every parameter but noise and supply, each stepped mode's under its suffix
 proc knivel::model::fit_modes {directory center low high spanLow spanHigh} {
     variable modes
-    set gate [fit_gate $directory]
-    set full [dict merge [fit_band $directory band_00.txt [dict get $gate gm] $center $low $high $spanLow $spanHigh] $gate]
+    set full [fit_transistor $directory $center $low $high $spanLow $spanHigh band_00.txt]
     set parameters $full
     foreach mode [lrange $modes 1 end] {
-        set stepped [fit_band $directory band_$mode.txt [dict get $gate gm] $center $low $high $spanLow $spanHigh]
+        set stepped [fit_band $directory band_$mode.txt [dict get $full gm] $center $low $high $spanLow $spanHigh]
         dict for {name value} [step_fit $full $stepped] {
             dict set parameters $name[suffix $mode] $value
         }

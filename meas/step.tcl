@@ -145,6 +145,11 @@ proc knivel::step::steps {path vdd} {
     }
     lassign [settle $time [dict get $data lout] [lindex $time 0] [lindex $edges 0]] initial
 
+    set enableEdges {}
+    foreach name $enables {
+        lappend enableEdges {*}[crossings $time [dict get $data v($name)] $threshold]
+    }
+
     set result {}
     set bounds [concat $edges [list [lindex $time end]]]
     for {set k 0} {$k < [llength $edges]} {incr k} {
@@ -152,11 +157,9 @@ proc knivel::step::steps {path vdd} {
         set stop [lindex $bounds [expr {$k + 1}]]
 
         set enable {}
-        foreach name $enables {
-            foreach t [crossings $time [dict get $data v($name)] $threshold] {
-                if {$t > $pin && $t < $stop && ($enable eq "" || $t < $enable)} {
-                    set enable $t
-                }
+        foreach t $enableEdges {
+            if {$t > $pin && $t < $stop && ($enable eq "" || $t < $enable)} {
+                set enable $t
             }
         }
         if {$enable eq ""} {
