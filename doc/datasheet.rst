@@ -204,7 +204,7 @@ The three curves come from ``make datasheet``, which runs the curves bench after
 Gain step
 ---------
 
-The cascode is a row of identical six-finger islands on M1's drain. Eight of them (M2) drain into the output tank and seven (M3) dump into VDD beside Lout. In every mode eight islands conduct, so M1's current, its drain voltage and the trim do not move, while the share of the signal current that reaches the tank falls with the mode. One M2 island is always on. The others reach the channel's cascode bias VCAS1 in groups of 1, 2 and 4 islands, each island through a 48/0.15 µm pfet (57 to 92 Ω over the five corners) with a 1 µm shunt nfet to VSS when off. VCAS1 has its own feed and diode stack from the DAC's pfet gate and 8 pF of MIM, apart from the replica's VCAS.
+The cascode is a row of identical six-finger islands on M1's drain. Eight of them (M2) drain into the output tank and seven (M3) dump into VDD beside Lout. In every mode eight islands conduct, so M1's current, its drain voltage and the trim do not move, while the share of the signal current that reaches the tank falls with the mode. One M2 island is always on. The others reach the channel's cascode bias VCAS1 in groups of 1, 2 and 4 islands, each island through a 48/0.15 µm pfet with a 1 µm shunt nfet to VSS when off. The pfet measures 57 to 92 Ω at VCAS1's level over the five corners, in a scratch ``signoff sim`` run of the device alone on the kit's models. VCAS1 has its own feed and diode stack from the DAC's pfet gate and 8 pF of MIM, apart from the replica's VCAS.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,7 @@ The decode is combinational. While DONE is low, through reset, the settle count 
 
 The bold noise figures miss their rows and stand in ``signoff/pending``. In the low modes the tank, the buffer and the mixer keep their noise at RFOUT while the signal falls by the step, and the through islands' own noise reaches OUT nearly whole. The design notes (Gain step) give the three attempts and the analysis. mu in every mode agrees with mode 00 to the third decimal, because its least lies at 20 GHz.
 
-The flow bounds the delay from a GAIN pin to an enable to 10 ns with ``set_max_delay`` and times it at 1.89 ns at the slow corner and 0.63 ns at the fast one, counted from the input of the SDC's driving cell (row gain_decode_delay). With the worst step time of 5.1 ns a step settles well inside 100 ns from the pins. The island gates' time constant is under 0.01 ns through the series switch and about 0.1 ns through the shunt, against 8 ns allowed at ss, −20 C, 1.62 V.
+The flow bounds the delay from a GAIN pin to an enable to 10 ns with ``set_max_delay`` and times it at 1.89 ns at the slow corner and 0.63 ns at the fast one, counted from the input of the SDC's driving cell (row gain_decode_delay). With the worst step time of 5.1 ns a step settles well inside 100 ns from the pins. From those resistances and about 70 fF on an island's gate node (its gate and the switches' diffusions), by hand, the island gates' time constant is under 0.01 ns through the series switch and about 0.1 ns through the shunt, against 8 ns allowed at ss, −20 C, 1.62 V.
 
 What the step costs the high-gain path
    The islands and switches alone cost at most 0.1 dB. The same extracted core with the former buffer, in scratch copies of the ac and noise benches, gives 17.46, 17.79, 16.49, 16.96 and 15.65 dB of gain and 2.38, 2.04, 3.26, 1.85 and 3.04 dB of noise figure at the five corners, against 17.4, 17.7, 16.5, 16.9 and 15.6 dB and 2.35, 2.00, 3.17, 1.84 and 3.02 dB in the package's sign-off run. The buffer's new tail filter and wider follower, made for the low modes, then raise the gain by up to 0.63 dB and lower the noise figure by up to 0.44 dB in mode 00, both at ff, 85 C (table of electrical characteristics), which lowers the input compression point in high gain by 0.66 dB (Linearity).

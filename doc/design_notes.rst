@@ -192,6 +192,9 @@ Least squares singular in hertz
 Noise split at a bound
    With the noise figure from one source impedance at three frequencies within 80 MHz, the fit could not tell a noise voltage from a noise current, and en or in sat at its bound of zero at four corners. The transistor deck now runs .noise from four source impedances in each mode, and the model carries the correlation of en and in from one shared unit noise source. en and in lie above zero in every mode at every corner, and only the correlation reaches its bound of 1, at ss, 85 C in mode 11 (sign-off run).
 
+Offsets in compose
+   The model bench first stepped the board's Lg from a vector composed as ``values 0 -3n``, which ngspice read as one value, the difference. The bench now scales the source resistance and Lg by positive factors, composed from the list that the bench writes into the deck.
+
 Noise parameters of OSDI models in ngspice
    After a .noise sweep of more than one point, ngspice leaves the integrated plot current, so the bench reads the spectrum from the plot before it. altermod on the compiled model changed en but not in, so each noise case of the fit has its own model card.
 

@@ -233,9 +233,9 @@ The signed-off design was run on cases that its own sign-off did not make: a pac
    * - B2
      - A gain step that switches bypass MIMs onto the shared VCAS drops it by about 0.58 V for about 140 ns, which takes the other channel's M1 out of saturation and can spoil a search.
      - high
-     - The channel's cascode has its own feed and diode stack, VCAS1, with 8 pF of MIM, apart from the replica's VCAS. Each switched island's gate reaches VCAS1 through a 48/0.15 µm pfet, 57 to 92 Ω over the five corners, and is pulled to VSS by a 1 µm shunt nfet when off. The decode holds the enables at 00 until DONE.
+     - The channel's cascode has its own feed and diode stack, VCAS1, with 8 pF of MIM, apart from the replica's VCAS. Each switched island's gate reaches VCAS1 through a 48/0.15 µm pfet, 57 to 92 Ω over the five corners in a scratch run of the device alone, and is pulled to VSS by a 1 µm shunt nfet when off. The decode holds the enables at 00 until DONE.
      - Rows core_current_01, core_current_10 and core_current_11 and step_time at every corner (sign-off run). The logic bench steps the pins through every mode during reset, settle and search and checks that the enables and the search do not move. The victim row waits for the second channel.
-     - Met for one channel. The core current moves by 0.003% or less between modes, a step dips VCAS1 by about 45 mV on the schematic at ss, −20 C, and settles the current in Lout within 2% in 5.1 ns or less, and the logic bench has 0 failures. Splitting the stacks adds their mismatch to the trim (design notes, Channel cascode bias and the trim's spread).
+     - Met for one channel. The core current moves by 0.003% or less between modes, a step dips VCAS1 by about 45 mV (a scratch step run on the schematic at ss, −20 C), and the step bench settles the current in Lout within 2% in 5.1 ns or less, and the logic bench has 0 failures. Splitting the stacks adds their mismatch to the trim (design notes, Channel cascode bias and the trim's spread).
    * - B3
      - 19 flops and their clock buffer toggling at 10 MHz draw about 5.8 µA, against a standby limit of 1 µA.
      - high
