@@ -3,7 +3,7 @@ Knivel datasheet
 
 Knivel is a 2.4 GHz low-noise amplifier for a wearable health-patch receiver on SKY130. An nfet cascode with inductive source degeneration and an inductor load runs about 4 mA, and a 1 mA source follower drives the mixer input. Two pins step the gain down by 6, 12 or 18 dB by steering the cascode's current, without moving the input match or the trimmed bias. At start-up a successive-approximation search trims the core's bias current against a 1:8 replica, so that the core runs at 8·Vref/Rrep and the input match and gain hold over process, supply and temperature.
 
-Unless a table says otherwise, every figure comes from the sign-off run of ``signoff/knivel.toml`` in CI (``make check``) on commit 12b2117, with every bench in the package fixture and in gain mode 00. Later commits changed only documents, plots and the wording of ``signoff/pending``. That run simulates knivel_core from its extracted layout (capacitance only) and the comparator, the buffer and the synthesised logic from their schematics. signoff labels such a mixed run "on the schematic". Model figures come from the Verilog-A model that the same run fits at each corner, and they are marked as model figures.
+Unless a table says otherwise, every figure comes from the sign-off run of ``signoff/knivel.toml`` in CI (``make check``) on commit 12b2117, with every bench in the package fixture and in gain mode 00. Later commits changed only documents, plots, the wording of ``signoff/pending`` and, with every figure the same, three measurement procedures. That run simulates knivel_core from its extracted layout (capacitance only) and the comparator, the buffer and the synthesised logic from their schematics. signoff labels such a mixed run "on the schematic". Model figures come from the Verilog-A model that the same run fits at each corner, and they are marked as model figures.
 
 Operating conditions
 --------------------

@@ -30,7 +30,7 @@ Every bench also sees the IP in its package. VDD and VDDREP each reach the board
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the pins, the start-up sequence, the gain step and every figure at each corner and in each mode, with the trimmed and untrimmed current, the model's agreement and parameters, IIP3, the input compression point, the flow's timing and the main plots. Its figures come from the `signoff run` of CI on commit 12b2117, and later commits changed only documents, plots and the wording of `signoff/pending`. knivel_core is simulated from its extracted layout (capacitance only), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic".
+The datasheet, `doc/datasheet.rst`, gives the pins, the start-up sequence, the gain step and every figure at each corner and in each mode, with the trimmed and untrimmed current, the model's agreement and parameters, IIP3, the input compression point, the flow's timing and the main plots. Its figures come from the `signoff run` of CI on commit 12b2117, and later commits changed only documents, plots, the wording of `signoff/pending` and, with every figure the same, three measurement procedures. knivel_core is simulated from its extracted layout (capacitance only), while the comparator, the buffer and the synthesised logic are simulated from their schematics. signoff labels such a mixed run "on the schematic".
 
 | Configuration | Verdict | Worst figures |
 |---|---|---|
