@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lna_core bias_dac replica cascode_switch knivel_core comparator buffer
+CELLS := lna_core bias_dac replica cascode_switch reference knivel_core comparator buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 TYPICAL := tt_027C_1v80
@@ -27,8 +27,8 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # The parent sheet netlists its children, so it is rebuilt when one of them changes.
-build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch xschem/cascode_switch.sch \
-  xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym xschem/cascode_switch.sym
+build/spice/knivel_core.spice: xschem/lna_core.sch xschem/bias_dac.sch xschem/replica.sch xschem/cascode_switch.sch xschem/reference.sch \
+  xschem/lna_core.sym xschem/bias_dac.sym xschem/replica.sym xschem/cascode_switch.sym xschem/reference.sym
 
 # LOGIC
 # knivel_gain is also synthesised alone, so that small-signal benches can drive the cascode switches from its cells.
@@ -130,6 +130,34 @@ p1db: all
 .PHONY: envelope
 envelope: all
 	signoff sim benches/records.toml envelope --corner $(TYPICAL) --samples 0 --out build/envelope | tee build/envelope.log
+
+# REFERENCE OPERATING POINT
+# Runs outside CI on the schematic at every corner, because the device parameters that it reads
+# exist only in the schematic netlist. Its figures go to the table build/reference_op.md.
+.PHONY: reference-op
+reference-op: netlists logic
+	signoff sim benches/records.toml reference_op --corner $(CORNERS) --schematic --samples 0 \
+	  --out build/reference_op | tee build/reference_op.log
+	tclsh meas/table.tcl build/reference_op reference_op $(subst $(comma), ,$(CORNERS)) > build/reference_op.md \
+	  || { rm -f build/reference_op.md; exit 1; }
+
+# SUPPLY STEP
+# Runs outside CI at typical on the extracted core, and its result is recorded.
+.PHONY: supply-step
+supply-step: all
+	signoff sim benches/records.toml supply_step --corner $(TYPICAL) --samples 0 --out build/supply_step | tee build/supply_step.log
+
+# CODE WINDOW AT THE CROSSINGS
+# The trim bench's mismatch run where the search picks its highest and lowest code. Rows trim_code
+# and trim_code_sigma keep every sample's code and the code sigma in each run's spec/values.csv.
+.PHONY: code-crossings
+code-crossings: all
+	@mkdir -p $(CROSSINGS); status=0; \
+	signoff sim benches/crossings.toml trim --samples 30 --corner $(HIGHEST_CODE) \
+	  --out $(CROSSINGS)/code_highest | tee $(CROSSINGS)/code_highest.log || status=1; \
+	signoff sim benches/crossings.toml trim --samples 30 --corner $(LOWEST_CODE) --at vdd=1.98 \
+	  --out $(CROSSINGS)/code_lowest | tee $(CROSSINGS)/code_lowest.log || status=1; \
+	exit $$status
 
 # DATASHEET PLOTS
 # Curves come from their own runs, and the trim histogram from the last sign-off run in build/signoff/knivel.

@@ -7,6 +7,7 @@
 .param code = $CODE
 vdd vdd 0 {vdd}
 vrepsense vdd vddrep 0
+vreference vdd vref dc 0.5
 vb4 b4 0 {vdd*floor(code/16)}
 vb3 b3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vb2 b2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -18,7 +19,7 @@ vhalf half 0 {vdd}
 * Mode 00, every through island on and every dump island off. M1 carries the same current in
 * every mode, so the sweep serves all four.
 xcore rfg src out vdd vddrep 0 b0 b1 b2 b3 b4 half vbias vcas rep vdd vcas1
-+ vdd vdd vdd 0 0 0 knivel_core
++ vdd vdd vdd 0 0 0 vref force force miller drive knivel_core
 xcoils src out vdd coilreturn knivel_coils
 vcore coilreturn 0 0
 

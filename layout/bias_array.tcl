@@ -12,23 +12,27 @@ proc bias_array {} {
     # Gate contacts are drawn without metal so that drain straps can pass beside them.
     # Terminal offsets and spans are where the kit procedures draw them, in um from the device origin.
     set kinds {
-        unit     pfet {w 1 l 1 nf 1 topc 1 botc 0}
+        unit     pfet_01v8 {w 1 l 1 nf 1 topc 1 botc 0}
                       {terms {D -0.645 S 0.645} gates {0} sd {-0.68 0.32} pc {0.555 0.725}}
-        switch   pfet {w 1 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
+        half     pfet_01v8 {w 0.5 l 1 nf 1 topc 1 botc 0}
+                      {terms {D -0.645 S 0.645} gates {0} sd {-0.43 0.07} pc {0.305 0.475}}
+        switch   pfet_01v8 {w 1 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
                       {terms {D -0.475 S 0.475} gates {0} sd {-0.32 0.68} pc {-0.725 -0.555}}
-        legswitch pfet {w 4 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
+        legswitch pfet_01v8 {w 4 l 0.15 nf 1 topc 0 botc 1 gate_to_diffcont 0.4}
                       {terms {D -0.475 S 0.475} gates {0} sd {-1.82 2.18} pc {-2.225 -2.055}}
-        inverter nfet {w 0.5 l 0.15 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
+        inverter nfet_01v8 {w 0.5 l 0.15 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
                       {terms {D -0.475 S 0.475} gates {0} sd {-0.405 0.095} pc {0.285 0.455}}
-        mirror   nfet {w 5 l 1 nf 2 topc 1 botc 0}
-                      {terms {D -1.29 S 0 D 1.29} gates {-0.645 0.645} sd {-2.655 2.345} pc {2.535 2.705}}
-        cascode  nfet {w 3 l 0.3 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
+        mirror   nfet_01v8 {w 10 l 2 nf 2 topc 1 botc 0}
+                      {terms {D -2.29 S 0 D 2.29} gates {-1.145 1.145} sd {-5.155 4.845} pc {5.035 5.205}}
+        cascode  nfet_01v8 {w 3 l 0.3 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
+                      {terms {D -0.55 S 0.55} gates {0} sd {-1.655 1.345} pc {1.535 1.705}}
+        stack    nfet_01v8_lvt {w 3 l 0.3 nf 1 topc 1 botc 0 gate_to_diffcont 0.4}
                       {terms {D -0.55 S 0.55} gates {0} sd {-1.655 1.345} pc {1.535 1.705}}
     }
     set shape [dict create]
     foreach {kind type params geometry} $kinds {
         load ${cell}_$kind
-        set device sky130_fd_pr__${type}_01v8
+        set device sky130_fd_pr__$type
         sky130::${device}_draw [dict merge [sky130::${device}_defaults] {guard 0 viagate 0} $params]
         dict set shape $kind $geometry
     }
@@ -52,16 +56,18 @@ proc bias_array {} {
 
     # Unit map, top row first. Every binary leg, the base, the diode and the cascode feed
     # sit in point-symmetric pairs about the half leg H at the centre, inside a ring of dummies X.
-    # The 17 base units leave one pair of sites spare, which are dummies in the outer rows.
+    # LEG[0], the base and the diode have odd counts, so one unit of each faces a dummy across H.
+    # The 98 active sites fill the middle 15 columns, and the two columns on each side stay dummies
+    # because the switch row and the buses keep their 21 column pitch.
     set map {
         XXXXXXXXXXXXXXXXXXXXX
-        XX4432DBBBD42CBDBBXXX
-        X4BBB40CCB243B4C4D2BX
-        XC34B44BBC4344DB4143X
-        XDCC3331DBHBD1333CCDX
-        X3414BD4434CBB44B43CX
-        XB2D4C4B342BCC04BBB4X
-        XXXBBDBC24DBBBD2344XX
+        XXXXBCBBDBBBBBCBBXXXX
+        XXXB4CB4BDB4BCB4BBXXX
+        XXXB4324BDB4C3B42BXXX
+        XXXC3DB310HX13BD3CXXX
+        XXXB24B3C4BDB4234BXXX
+        XXXBB4BCB4BDB4BC4BXXX
+        XXXXBBCBBBXBXBBCBXXXX
         XXXXXXXXXXXXXXXXXXXXX
     }
     set drain {0 LEG[0] 1 LEG[1] 2 LEG[2] 3 LEG[3] 4 LEG[4] H LEG[5] B VBIAS D PGATE C VCAS X VDD}
@@ -73,7 +79,8 @@ proc bias_array {} {
     dict set bus VBIAS [expr {[apply $column 8] - 0.475}]
     dict set bus PGATE [apply $column 10]
     dict set bus VCAS [apply $column 13]
-    dict set bus NREF [apply $column 3]
+    dict set bus FORCE [apply $column 3]
+    dict set bus DRIVE [expr {[apply $column 3] + 2.7}]
     dict set bus VSS [expr {[apply $column 19] + 0.95}]
     dict set bus VDD [expr {[apply $column 0] + 0.95}]
 
@@ -87,9 +94,11 @@ proc bias_array {} {
         set line [lindex $map [expr {$rows_in_map - 1 - $i}]]
         set devices {}
         for {set j 0} {$j < $columns} {incr j} {
-            set net [dict get $drain [string index $line $j]]
+            set letter [string index $line $j]
+            set net [dict get $drain $letter]
             set gate [expr {$net eq "VDD" ? "VDD" : "PGATE"}]
-            lappend devices [list unit [apply $column $j] [list D $net G $gate S VDD]]
+            set kind [expr {$letter eq "H" ? "half" : "unit"}]
+            lappend devices [list $kind [apply $column $j] [list D $net G $gate S VDD]]
         }
         set tracks {}
         for {set k 0} {$k < 7} {incr k} {lappend tracks [expr {$y - 0.48 + $k * $track}]}
@@ -122,18 +131,19 @@ proc bias_array {} {
     lappend rows [list $y_inverter 1 VSS [expr {$y_inverter - 1.145}] switch $inverters]
 
     # mirror and cascode row
+    # MREG and MCOPY sit side by side with their sources in the middle, and DRIVE's bus runs between them.
     set rail_mirror [expr {$rail_top + 1.44}]
-    set y_mirror [expr {$rail_mirror + 3.395}]
+    set y_mirror [expr {$rail_mirror + 5.895}]
     set tracks {}
-    for {set k 0} {$k < 4} {incr k} {lappend tracks [expr {$y_mirror + 3.035 + $k * $track}]}
+    for {set k 0} {$k < 4} {incr k} {lappend tracks [expr {$y_mirror + 5.535 + $k * $track}]}
     set devices [list \
-        [list mirror [apply $column 3] {D NREF G NREF S VSS}] \
-        [list mirror [expr {[apply $column 3] + 3.4}] {D PGATE G NREF S VSS}]]
+        [list mirror [apply $column 3] {D FORCE G DRIVE S VSS}] \
+        [list mirror [expr {[apply $column 3] + 5.4}] {D PGATE G DRIVE S VSS}]]
     foreach k {0 1 2 3} {
         lappend devices [list cascode [expr {[apply $column 10] + 1.0 + $k * $pitch_x}] {D VCAS G VCAS S STACK}]
     }
-    foreach k {0 1} {
-        lappend devices [list cascode [expr {[apply $column 15] + 1.0 + $k * $pitch_x}] {D STACK G STACK S VSS}]
+    foreach k {0 1 2 3} {
+        lappend devices [list stack [expr {[apply $column 15] + 1.0 + $k * $pitch_x}] {D STACK G STACK S VSS}]
     }
     dict set channels mirror $tracks
     lappend rows [list $y_mirror 1 VSS $rail_mirror mirror $devices]
@@ -236,8 +246,8 @@ proc bias_array {} {
 
     # BUSES AND PINS
     set ports {VDD top VSS top B0 bottom B1 bottom B2 bottom B3 bottom B4 bottom HALF bottom
-               VBIAS top VCAS top NREF top PGATE top}
-    foreach net {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF PGATE} {dict lappend reach $net [dict get $ports $net]}
+               VBIAS top VCAS top FORCE top DRIVE top PGATE top}
+    foreach net {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS FORCE DRIVE PGATE} {dict lappend reach $net [dict get $ports $net]}
     dict for {net list} $reach {
         set ys {}
         foreach y $list {

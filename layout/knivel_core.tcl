@@ -64,13 +64,17 @@ proc find_pin {cell name} {
     return [list {*}$area $layer]
 }
 
-# N-well tap rail with its contacts, painted as the bias cell paints its rails.
-proc draw_ntap {x1 y1 x2 y2} {
+# Tap rail with its contacts, painted as the bias cell paints its rails.
+proc draw_tap_rail {tap x1 y1 x2 y2} {
     draw_rect m1 $x1 $y1 $x2 $y2
-    draw_rect nsubdiff [expr {$x1 + 0.15}] [expr {$y1 + 0.03}] [expr {$x2 - 0.15}] [expr {$y2 - 0.03}]
-    draw_rect nsubdiffcont [expr {$x1 + 0.35}] [expr {$y1 + 0.135}] [expr {$x2 - 0.35}] [expr {$y2 - 0.135}]
+    draw_rect $tap [expr {$x1 + 0.15}] [expr {$y1 + 0.03}] [expr {$x2 - 0.15}] [expr {$y2 - 0.03}]
+    draw_rect ${tap}cont [expr {$x1 + 0.35}] [expr {$y1 + 0.135}] [expr {$x2 - 0.35}] [expr {$y2 - 0.135}]
     draw_rect locali [expr {$x1 + 0.25}] [expr {$y1 + 0.135}] [expr {$x2 - 0.25}] [expr {$y2 - 0.135}]
     draw_rect mcon [expr {$x1 + 0.35}] [expr {$y1 + 0.135}] [expr {$x2 - 0.35}] [expr {$y2 - 0.135}]
+}
+
+proc draw_ntap {x1 y1 x2 y2} {
+    draw_tap_rail nsubdiff $x1 $y1 $x2 $y2
 }
 
 # DEVICES
@@ -80,14 +84,22 @@ draw_device knivel_core_stack sky130_fd_pr__nfet_01v8 {w 3 l 0.3 nf 4 guard 0}
 draw_device knivel_core_series sky130_fd_pr__pfet_01v8 {w 6 l 0.15 nf 8 guard 0}
 draw_device knivel_core_shunt sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0 gate_to_diffcont 0.4}
 draw_device knivel_core_pullup sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0 gate_to_diffcont 0.4}
-draw_device knivel_core_feed sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 16 guard 0 topc 1 botc 0}
+draw_device knivel_core_stack_lvt sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.3 nf 4 guard 0}
+draw_device knivel_core_feed sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 12 guard 0 topc 1 botc 0}
 draw_device knivel_core_segment sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 guard 0}
 # Draw RSOURCE at L = 0.51 because the kit draws L = 0.5 as 0.34 um of resistor body, which Magic's rule P+ poly.1a refuses.
 draw_device knivel_core_source sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.51 guard 0}
 draw_device knivel_core_rbias sky130_fd_pr__res_high_po_0p35 {w 0.35 l 49.4 guard 0}
+draw_device knivel_core_input sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 4 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_end sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_tail sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_sink sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 16 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_load sky130_fd_pr__pfet_01v8_lvt {w 1 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
+draw_device knivel_core_drive sky130_fd_pr__pfet_01v8_lvt {w 1 l 1 nf 8 guard 0 topc 0 botc 1 viagate 0}
+draw_device knivel_core_biasfeed sky130_fd_pr__pfet_01v8 {w 0.42 l 20 nf 1 guard 0 topc 0 botc 1 viagate 0}
 bias_array
 set bias_pins [dict create]
-foreach name {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS NREF PGATE} {
+foreach name {VDD VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS FORCE DRIVE PGATE} {
     dict set bias_pins $name [find_pin knivel_core_bias $name]
 }
 lassign [cell_size knivel_core_bias] bias_width bias_height
@@ -128,9 +140,9 @@ set dummy_end [expr {[lindex $upper end] + $dummy_offset}]
 set diode [expr {$dummy_right + 2 * $pair_half + $gap}]
 set diode_gate [expr {$diode - $finger / 2}]
 set cascode_upper [expr {$dummy_end + $pair_half + $gap + $stack_half}]
-set cascode_lower [expr {$cascode_upper + $stack_half + $gap + $pair_half}]
+set cascode_lower [expr {$cascode_upper + 2 * $stack_half + $gap}]
 set ring_left [expr {$dummy_left - $pair_half - 0.895}]
-set ring_right [expr {$cascode_lower + $pair_half + 0.485}]
+set ring_right [expr {$cascode_lower + $stack_half + 0.485}]
 set ring_bottom -3.17
 set ring_top 7.4
 set left [expr {$replica_x - 27.0}]
@@ -159,10 +171,10 @@ set top [expr {$bank + 4.6}]
 # lanes east of the ring
 set east [expr {$ring_right + 0.17}]
 set lanes [dict create]
-foreach {name offset} {VCAS 1.25 PGATE 2.1 NREF 2.7 VBIAS 3.2 VDD 3.7 VSS 4.4} {
+foreach {name offset} {VCAS 1.25 PGATE 2.1 FORCE 2.7 VBIAS 3.2 VDD 3.7 VSS 4.4 DRIVE 5.1 VDD_REFERENCE 5.8} {
     dict set lanes $name [expr {$east + $offset}]
 }
-set bias_left [expr {$east + 5.9}]
+set bias_left [expr {$east + 6.6}]
 set bias_x [expr {$bias_left + $bias_height}]
 set bias_y $top
 
@@ -404,14 +416,17 @@ proc pin_stub {name from} {
     draw_rect m3 $from [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-set lane [dict get $lanes NREF]
+set lane [dict get $lanes FORCE]
 set x [lindex $segments 25]
-set y [pin_y NREF]
+set y [pin_y FORCE]
 draw_via via1 [expr {$x - 0.3}] [expr {$pad_high - 1.5}] [expr {$x + 0.3}] [expr {$pad_high - 0.7}]
 draw_rect m2 [expr {$x - 0.3}] [expr {$pad_high - 1.55}] [expr {$lane + 0.4}] [expr {$pad_high - 0.65}]
 draw_rect m2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$pad_high - 0.65}]
 draw_via via2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$y + 0.2}]
-pin_stub NREF [expr {$lane - 0.05}]
+pin_stub FORCE [expr {$lane - 0.05}]
+set force_x [expr {[lindex $segments 26] + 1.2}]
+draw_via via2 [expr {$force_x - 0.2}] [expr {$pad_high - 1.5}] [expr {$force_x + 0.2}] [expr {$pad_high - 0.7}]
+draw_rect m3 [expr {$force_x - 0.25}] [expr {$pad_high - 1.55}] [expr {$force_x + 0.25}] $top
 
 set lane [dict get $lanes VDD]
 set x [lindex $segments 1]
@@ -523,63 +538,220 @@ draw_rect m3 [expr {$first - 2.4}] [lindex $vcas1_track 0] [expr {$cascode_upper
 
 # CHANNEL CASCODE BIAS
 # MCASTOP1 and MCASBOTTOM1 close the upper row, and MCASFEED1 sits on the switch row's tap rail.
-set feed_x [expr {$cascode_upper - 9.5}]
+set feed_x [expr {$cascode_upper - 6.92}]
 place_cell knivel_core_stack $cascode_upper $row2
-place_cell knivel_core_pair $cascode_lower $row2
+place_cell knivel_core_stack_lvt $cascode_lower $row2
 place_cell knivel_core_feed $feed_x $feed_y
-foreach {x half} [list $cascode_upper 1.03 $cascode_lower 0.44] {
+foreach x [list $cascode_upper $cascode_lower] {
     foreach {low high} {-1.89 -1.66 1.66 1.89} {
-        draw_rect m1 [expr {$x - $half}] [expr {$row2 + $low}] [expr {$x + $half}] [expr {$row2 + $high}]
+        draw_rect m1 [expr {$x - 1.03}] [expr {$row2 + $low}] [expr {$x + 1.03}] [expr {$row2 + $high}]
     }
-}
-foreach xd [list [expr {$cascode_upper - $finger}] [expr {$cascode_upper + $finger}] $cascode_lower] {
-    draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 - 1.66}] [expr {$xd + 0.115}] [expr {$row2 - 1.5}]
-    draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 + 1.5}] [expr {$xd + 0.115}] [expr {$row2 + 1.66}]
+    foreach xd [list [expr {$x - $finger}] [expr {$x + $finger}]] {
+        draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 - 1.66}] [expr {$xd + 0.115}] [expr {$row2 - 1.5}]
+        draw_rect m1 [expr {$xd - 0.115}] [expr {$row2 + 1.5}] [expr {$xd + 0.115}] [expr {$row2 + 1.66}]
+    }
 }
 foreach xd [list [expr {$cascode_upper - $finger}] [expr {$cascode_upper + $finger}]] {
     draw_via via1 [expr {$xd - 0.13}] [expr {$row2 + 0.15}] [expr {$xd + 0.13}] [expr {$row2 + 1.45}]
 }
 draw_rect m2 [expr {$cascode_upper - 0.75}] [expr {$row2 + 0.1}] [expr {$cascode_upper + 0.75}] [expr {$row2 + 1.5}]
-foreach xs [list [expr {$cascode_upper - 2 * $finger}] $cascode_upper [expr {$cascode_upper + 2 * $finger}] $cascode_lower] {
+foreach xs [list [expr {$cascode_upper - 2 * $finger}] $cascode_upper [expr {$cascode_upper + 2 * $finger}] \
+    [expr {$cascode_lower - $finger}] [expr {$cascode_lower + $finger}]] {
     draw_via via1 [expr {$xs - 0.13}] [expr {$row2 - 1.45}] [expr {$xs + 0.13}] [expr {$row2 - 0.15}]
 }
-draw_rect m2 [expr {$cascode_upper - 1.33}] [expr {$row2 - 1.5}] [expr {$cascode_lower + 0.15}] [expr {$row2 - 0.1}]
-foreach xs [list [expr {$cascode_lower - $finger}] [expr {$cascode_lower + $finger}]] {
+draw_rect m2 [expr {$cascode_upper - 1.33}] [expr {$row2 - 1.5}] [expr {$cascode_lower + $finger + 0.15}] [expr {$row2 - 0.1}]
+foreach xs [list [expr {$cascode_lower - 2 * $finger}] $cascode_lower [expr {$cascode_lower + 2 * $finger}]] {
     draw_via via1 [expr {$xs - 0.13}] [expr {$row2 + 0.15}] [expr {$xs + 0.13}] [expr {$row2 + 1.45}]
 }
 draw_via via1 [expr {$ring_right - 0.045}] [expr {$row2 + 0.15}] [expr {$ring_right + 0.215}] [expr {$row2 + 1.45}]
-draw_rect m2 [expr {$cascode_lower - 0.75}] [expr {$row2 + 0.1}] [expr {$ring_right + 0.2}] [expr {$row2 + 1.5}]
+draw_rect m2 [expr {$cascode_lower - 1.33}] [expr {$row2 + 0.1}] [expr {$ring_right + 0.2}] [expr {$row2 + 1.5}]
 
 # feed pfet, VCAS1 riser and PGATE
-for {set j 0} {$j <= 16} {incr j} {
-    set xs [expr {$feed_x - 10.32 + 1.29 * $j}]
+for {set j 0} {$j <= 12} {incr j} {
+    set xs [expr {$feed_x - 7.74 + 1.29 * $j}]
     if {$j % 2} {
         draw_via via1 [expr {$xs - 0.13}] [expr {$feed_y - 0.58}] [expr {$xs + 0.13}] [expr {$feed_y + 0.22}]
     } else {
         draw_rect m1 [expr {$xs - 0.115}] [expr {$rail_vdd + 0.2}] [expr {$xs + 0.115}] [expr {$feed_y - 0.6}]
     }
 }
-draw_rect m2 [expr {$feed_x - 9.23}] [expr {$feed_y - 0.63}] [expr {$cascode_upper + 0.15}] [expr {$feed_y + 0.27}]
+draw_rect m2 [expr {$feed_x - 6.65}] [expr {$feed_y - 0.63}] [expr {$cascode_upper + 0.15}] [expr {$feed_y + 0.27}]
 draw_rect m2 [expr {$cascode_upper - 0.15}] [expr {$row2 + 1.5}] [expr {$cascode_upper + 0.15}] [expr {$feed_y + 0.27}]
 draw_via via2 [expr {$cascode_upper - 0.14}] [expr {[lindex $vcas1_track 0] + 0.2}] [expr {$cascode_upper + 0.14}] [expr {[lindex $vcas1_track 1] - 0.2}]
 draw_via via2 [expr {$cascode_upper - 0.14}] [expr {$feed_y - 0.5}] [expr {$cascode_upper + 0.14}] [expr {$feed_y + 0.2}]
 draw_rect m3 [expr {$cascode_upper - 0.25}] [expr {$feed_y - 0.55}] [expr {$cascode_upper + 0.25}] $top
-draw_rect m1 [expr {$feed_x - 10.155}] [expr {$feed_y + 0.525}] [expr {$feed_x + 11.2}] [expr {$feed_y + 0.755}]
-draw_via via1 [expr {$feed_x + 10.75}] [expr {$feed_y + 0.51}] [expr {$feed_x + 11.15}] [expr {$feed_y + 0.77}]
+draw_rect m1 [expr {$feed_x - 7.575}] [expr {$feed_y + 0.525}] [expr {$feed_x + 8.62}] [expr {$feed_y + 0.755}]
+draw_via via1 [expr {$feed_x + 8.17}] [expr {$feed_y + 0.51}] [expr {$feed_x + 8.57}] [expr {$feed_y + 0.77}]
 set lane [dict get $lanes PGATE]
 set y [pin_y PGATE]
-draw_rect m2 [expr {$feed_x + 10.75}] [expr {$feed_y + 0.46}] [expr {$lane + 0.4}] [expr {$feed_y + 0.82}]
+draw_rect m2 [expr {$feed_x + 8.17}] [expr {$feed_y + 0.46}] [expr {$lane + 0.4}] [expr {$feed_y + 0.82}]
 draw_rect m2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$feed_y + 0.82}]
 draw_via via2 $lane [expr {$y - 0.2}] [expr {$lane + 0.4}] [expr {$y + 0.2}]
 pin_stub PGATE [expr {$lane - 0.05}]
 
 # n-well and tap rail
 set well_left [expr {$first - 2.6}]
-set well_right [expr {$feed_x + 10.9}]
+set well_right [expr {$feed_x + 8.32}]
 draw_rect nwell $well_left $well_bottom $well_right $well_top
 draw_ntap [expr {$well_left + 0.03}] $rail_vdd [expr {$well_right - 0.03}] [expr {$rail_vdd + 0.44}]
 set lane [dict get $lanes VDD]
 draw_rect m1 [expr {$well_right - 0.03}] $rail_vdd [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
+draw_via via1 $lane [expr {$rail_vdd + 0.05}] [expr {$lane + 0.4}] [expr {$rail_vdd + 0.39}]
+
+# REFERENCE OTA
+# Three rows between the VBIAS line and the VSS strap. MSINK stands on the strap, the input row and the
+# bias nfets on a tap rail of their own, and the pfets hang from an n-well tap rail. Every terminal rises
+# or falls on metal1 to its net's track in the channel beside its row, as in the bias cell.
+# MINREF and MINSENSE are one ABBA device, with a separate dummy on VSS at each end.
+# Each master gives its source and drain offsets, its gate offsets, and the spans of its contacts.
+set ota_masters {
+    input    {sd {-4.58 -2.29 0 2.29 4.58} gates {-3.435 -1.145 1.145 3.435} span {-1.155 0.845} pc {1.035 1.205}}
+    tail     {sd {-1.145 1.145} gates {0} span {-0.655 0.345} pc {0.535 0.705}}
+    load     {sd {-2.58 -1.29 0 1.29 2.58} gates {-1.935 -0.645 0.645 1.935} span {-0.32 0.68} pc {-0.725 -0.555}}
+    biasfeed {sd {-10.145 10.145} gates {-4.46} span {-0.03 0.39} pc {-0.435 -0.265}}
+}
+set sink_sd {}
+set sink_gates {}
+for {set j 0} {$j <= 16} {incr j} {lappend sink_sd [expr {($j - 8) * 2.29}]}
+for {set j 0} {$j < 16} {incr j} {lappend sink_gates [expr {($j - 7.5) * 2.29}]}
+dict set ota_masters sink [list sd $sink_sd gates $sink_gates span {-0.655 0.345} pc {0.535 0.705}]
+set drive_sd {}
+set drive_gates {}
+for {set j 0} {$j <= 8} {incr j} {lappend drive_sd [expr {($j - 4) * 1.29}]}
+for {set j 0} {$j < 8} {incr j} {lappend drive_gates [expr {($j - 3.5) * 1.29}]}
+dict set ota_masters drive [list sd $drive_sd gates $drive_gates span {-0.32 0.68} pc {-0.725 -0.555}]
+
+set sink_y -13.435
+set input_y -9.765
+set pfet_y -5.415
+set input_rail -11.66
+set pfet_rail -4.435
+set input_x 78.285
+set end_offset 6.615
+set ota_channels [dict create sink {-12.4 -11.96} middle {-8.23 -7.79 -7.35 -6.91 -6.47}]
+set drive_lane [dict get $lanes DRIVE]
+set ota_risers [dict create \
+    sink [dict create NBIAS 67.0 DRIVE [list 57.0 [expr {$drive_lane + 0.2}]]] \
+    middle [dict create NBIAS 67.0 DRIVE 57.0 MILLER 62.0 VREF 74.85 SENSE 77.14]]
+
+# Each row lists its supply, its rail, the side of its channel, its channel and its devices.
+set drive_nets {}
+for {set j 0} {$j <= 8} {incr j} {lappend drive_nets [expr {$j % 2 ? "DRIVE" : "VDD"}]}
+set sink_nets {}
+for {set j 0} {$j <= 16} {incr j} {lappend sink_nets [expr {$j % 2 ? "DRIVE" : "VSS"}]}
+set ota_rows [list \
+    [list VSS $strap 1 sink [list \
+        [list sink 66.0 $sink_y $sink_nets [lrepeat 16 NBIAS]]]] \
+    [list VSS $input_rail 1 middle [list \
+        [list tail 65.31 $input_y {VSS NBIAS} {NBIAS}] \
+        [list tail 68.49 $input_y {VSS TAIL} {NBIAS}] \
+        [list input $input_x $input_y {MIRROR TAIL MILLER TAIL MIRROR} {VREF SENSE SENSE VREF}]]] \
+    [list VDD $pfet_rail -1 middle [list \
+        [list load 50.5 $pfet_y {MIRROR VDD MILLER VDD MIRROR} [lrepeat 4 MIRROR]] \
+        [list drive 59.535 $pfet_y $drive_nets [lrepeat 8 MILLER]] \
+        [list biasfeed 76.13 [expr {$pfet_y - 0.29}] {NBIAS VDD} {VSS}]]]]
+
+# devices and straps
+# The gate of MBIASFEED drops onto the metal of the left dummy, which is VSS.
+set ota_wires [dict create]
+foreach row $ota_rows {
+    lassign $row supply rail side channel devices
+    foreach device $devices {
+        lassign $device master x y sd_nets gate_nets
+        place_cell knivel_core_$master $x $y
+        set geometry [dict get $ota_masters $master]
+        lassign [dict get $geometry span] low high
+        set stubs {}
+        foreach offset [dict get $geometry sd] net $sd_nets {
+            lappend stubs $net [expr {$x + $offset}] 0.13 [expr {$y + $low}] [expr {$y + $high}]
+        }
+        lassign [dict get $geometry pc] low high
+        foreach offset [dict get $geometry gates] net $gate_nets {
+            set gx [expr {$x + $offset}]
+            draw_rect mcon [expr {$gx - 0.085}] [expr {$y + $low}] [expr {$gx + 0.085}] [expr {$y + $high}]
+            lappend stubs $net $gx 0.145 [expr {$y + $low - 0.03}] [expr {$y + $high + 0.03}]
+        }
+        foreach {net sx half low high} $stubs {
+            if {$net eq $supply} {
+                if {$side > 0} {set low [expr {$rail + 0.2}]} else {set high [expr {$rail + 0.2}]}
+                draw_rect m1 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
+            } elseif {$net eq "VSS"} {
+                draw_rect m1 [expr {$sx - $half}] [expr {$input_y + 1.0}] [expr {$sx + $half}] $high
+            } else {
+                dict update ota_wires $channel found {dict lappend found $net [list $sx $half $low $high]}
+            }
+        }
+    }
+}
+# MSINK sources under the input rail rise to it, so that the rail reaches VSS on metal.
+foreach j {8 10 12 14 16} {
+    set x [expr {66.0 + ($j - 8) * 2.29}]
+    draw_rect m1 [expr {$x - 0.13}] [expr {$sink_y + 0.3}] [expr {$x + 0.13}] [expr {$input_rail + 0.2}]
+}
+foreach x [list [expr {$input_x - $end_offset}] [expr {$input_x + $end_offset}]] {
+    place_cell knivel_core_end $x $input_y
+    draw_rect mcon [expr {$x - 0.085}] [expr {$input_y + 1.035}] [expr {$x + 0.085}] [expr {$input_y + 1.205}]
+    draw_rect m1 [expr {$x - 1.29}] [expr {$input_rail + 0.2}] [expr {$x + 1.29}] [expr {$input_y + 1.235}]
+}
+
+# channel tracks
+set ota_tracks [dict create]
+dict for {channel tracks} $ota_channels {
+    set nets [dict get $ota_wires $channel]
+    set risers [dict get $ota_risers $channel]
+    set spans {}
+    dict for {net list} $nets {
+        set xs {}
+        foreach pin $list {lappend xs [lindex $pin 0]}
+        if {[dict exists $risers $net]} {lappend xs {*}[dict get $risers $net]}
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net start end
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $start - 0.3} {incr slot}
+        if {$slot >= [llength $tracks]} {error "knivel_core: no track left for $net in the OTA's $channel channel"}
+        if {$slot == [llength $ends]} {lappend ends $end} else {lset ends $slot $end}
+        set ty [lindex $tracks $slot]
+        draw_rect m2 $start [expr {$ty - 0.14}] $end [expr {$ty + 0.14}]
+        foreach pin [dict get $nets $net] {
+            lassign $pin sx half low high
+            draw_rect m1 [expr {$sx - $half}] [expr {min($low, $ty - 0.16)}] [expr {$sx + $half}] [expr {max($high, $ty + 0.16)}]
+            draw_rect via1 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+        }
+        if {[dict exists $risers $net]} {
+            set rx [lindex [dict get $risers $net] 0]
+            draw_rect via2 [expr {$rx - 0.14}] [expr {$ty - 0.14}] [expr {$rx + 0.14}] [expr {$ty + 0.14}]
+        }
+        dict set ota_tracks $channel $net $ty
+    }
+}
+
+# risers
+foreach net {NBIAS DRIVE} {
+    set x [lindex [dict get $ota_risers middle $net] 0]
+    draw_rect m3 [expr {$x - 0.2}] [expr {[dict get $ota_tracks sink $net] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[dict get $ota_tracks middle $net] + 0.2}]
+}
+foreach net {MILLER VREF SENSE} {
+    set x [dict get $ota_risers middle $net]
+    draw_rect m3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {[dict get $ota_tracks middle $net] + 0.2}]
+}
+set y [pin_y DRIVE]
+draw_rect m2 $drive_lane $bottom [expr {$drive_lane + 0.4}] [expr {$y + 0.2}]
+draw_via via2 $drive_lane [expr {$y - 0.2}] [expr {$drive_lane + 0.4}] [expr {$y + 0.2}]
+pin_stub DRIVE [expr {$drive_lane - 0.05}]
+
+# rails and well
+draw_tap_rail psubdiff 63.7 $input_rail 86.5 [expr {$input_rail + 0.44}]
+draw_rect nwell 47.3 -6.3 86.9 [expr {$pfet_rail + 0.74}]
+draw_ntap 47.6 $pfet_rail 86.6 [expr {$pfet_rail + 0.44}]
+set lane [dict get $lanes VDD_REFERENCE]
+draw_rect m1 86.6 $pfet_rail [expr {$lane + 0.4}] [expr {$pfet_rail + 0.44}]
+draw_via via1 $lane [expr {$pfet_rail + 0.05}] [expr {$lane + 0.4}] [expr {$pfet_rail + 0.39}]
+draw_rect m2 $lane $pfet_rail [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
+draw_rect m1 [dict get $lanes VDD] $rail_vdd [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
 draw_via via1 $lane [expr {$rail_vdd + 0.05}] [expr {$lane + 0.4}] [expr {$rail_vdd + 0.39}]
 
 # PORTS
@@ -605,10 +777,18 @@ foreach name $enables {
     set y [dict get $track_y $name]
     draw_port $name m3 $left [expr {$y - 0.17}] [expr {$left + 0.5}] [expr {$y + 0.17}]
 }
+draw_port FORCE m3 [expr {$force_x - 0.25}] [expr {$top - 0.5}] [expr {$force_x + 0.25}] $top
+foreach name {MILLER VREF SENSE} {
+    set x [dict get $ota_risers middle $name]
+    draw_port $name m3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.5}]
+}
+draw_port DRIVE m2 $drive_lane $bottom [expr {$drive_lane + 0.4}] [expr {$bottom + 0.5}]
 
 # OUTPUT FILES
-writeall force knivel_core knivel_core_island knivel_core_pair knivel_core_stack knivel_core_series knivel_core_shunt \
-    knivel_core_pullup knivel_core_feed knivel_core_segment knivel_core_source knivel_core_rbias knivel_core_bias
+writeall force knivel_core knivel_core_island knivel_core_pair knivel_core_stack knivel_core_stack_lvt knivel_core_series \
+    knivel_core_shunt knivel_core_pullup knivel_core_feed knivel_core_segment knivel_core_source knivel_core_rbias \
+    knivel_core_input knivel_core_end knivel_core_tail knivel_core_sink knivel_core_load knivel_core_drive \
+    knivel_core_biasfeed knivel_core_bias
 load knivel_core
 gds write knivel_core.gds
 quit -noprompt

@@ -6,13 +6,20 @@
 * DRAWN CORE AND COILS
 * The dump islands' drains return to the VDD node of Lout.
 xcore RFIN SRC OUT VDD VDDREP VSS B0 B1 B2 B3 B4 HALF VBIAS VCAS REP VDD VCAS1
-+ THROUGH1 THROUGH2 THROUGH4 DUMP1 DUMP2 DUMP4 knivel_core
++ THROUGH1 THROUGH2 THROUGH4 DUMP1 DUMP2 DUMP4 VREF FORCE SENSE MILLER DRIVE knivel_core
 xcoils SRC OUT VDD VSS knivel_coils
 * The tuning MIM and the damping resistor return to VDD beside Lout, so that the tank's
 * current stays on the die. The resistor is 2.3 um long (198 ohm), which keeps the gain at
 * ff, 85 C, 1.98 V half a dB above 15 dB in the package.
 xtune OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.3
+
+* REFERENCE LOOP
+* The OTA senses FORCE through a 0 V source, where the loop bench injects its test signal.
+* The Miller MIM and its zero resistor sit outside the drawn core, beside the other MIMs.
+vloop FORCE SENSE dc 0
+xzero MILLER MILLERZERO VSS sky130_fd_pr__res_high_po_0p35 l=14
+xmiller MILLERZERO DRIVE sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * TRIM LOOP
 xcomparator VDD VSS CMPCLK REP VREF CMP comparator

@@ -4,28 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {UNIT REFERENCE} 100 -1060 0 0 0.4 0.4 {}
-T {24 kOhm from 24 copies of the 1 kOhm Rrep
-segment, so the unit current (VDD - Vgs)/Rref
-tracks Vref/Rrep in process and temperature} -220 -835 0 0 0.2 0.2 {}
-T {nfet diode, VDD - Vgs spreads
-about 1.8:1 over corners} -120 -480 0 0 0.2 0.2 {}
-T {1:1 copy of MREF} 420 -520 0 0 0.2 0.2 {}
-T {14 fingers against 2 for a unit, so the unit
-is 1/7 of the reference. With 17 base units
-that puts ss at -20 C, 1.62 V with low R near
-code 23, and ff at 85 C, 1.98 V with high R
-near code 7} 420 -765 0 0 0.2 0.2 {}
+T {PGATE DIODE} 100 -1060 0 0 0.4 0.4 {}
+T {fed by MCOPY of the reference with
+0.5 V/Rref, so PGATE follows VDD} 420 -660 0 0 0.2 0.2 {}
+T {7 fingers against 1 for a unit, so the unit
+is 1/7 of the reference and one LSB about
+1.5% of the core current} 420 -765 0 0 0.2 0.2 {}
 T {CURRENT ARRAY AND LEG SWITCHES} 700 -1060 0 0 0.4 0.4 {}
-T {17 base units, always on, one fewer than
-the first cut, which centres codes 7 to 23
-of the corners and crossings in the range} 825 -880 0 0 0.2 0.2 {}
-T {one unit, two 1 um fingers} 1305 -880 0 0 0.2 0.2 {}
+T {47 base units, always on, which put every
+corner at code 15 to 17 of 31 and leave the
+code's own mismatch room at both ends} 825 -880 0 0 0.2 0.2 {}
+T {one unit, one 1 um finger} 1305 -880 0 0 0.2 0.2 {}
 T {2 units} 1765 -880 0 0 0.2 0.2 {}
 T {4 units} 2225 -880 0 0 0.2 0.2 {}
 T {8 units} 2685 -880 0 0 0.2 0.2 {}
 T {16 units} 3145 -880 0 0 0.2 0.2 {}
-T {half unit, one finger} 3605 -880 0 0 0.2 0.2 {}
+T {half unit, a 0.5 um finger} 3605 -880 0 0 0.2 0.2 {}
 T {gate inverters,
 minimum size} 735 -700 0 0 0.2 0.2 {}
 T {switches 4 um wide at minimum length. At
@@ -41,34 +35,18 @@ T {CHANNEL CASCODE BIAS} 4620 -1060 0 0 0.4 0.4 {}
 T {a copy of the replica's stack with its own
 node, so that a gain step moves only the
 channel's islands and never M2r} 4845 -780 0 0 0.2 0.2 {}
-T {8 units, saturates near VDD at 1.62 V,
-which leaves M2r more room} 4445 -880 0 0 0.2 0.2 {}
+T {12 units, about 35 uA, which keeps the feed
+saturated at ss, -20 C, 1.62 V} 4445 -880 0 0 0.2 0.2 {}
 T {copy of M2 at lower density} 4445 -640 0 0 0.2 0.2 {}
-T {copy of M1 at lower density, M1 drain
-sits 0.3 to 0.45 V under VBIAS} 4445 -520 0 0 0.2 0.2 {}
-N 200 -830 200 -810 {}
-N 200 -750 200 -730 {}
-N 120 -780 180 -780 {}
-N 200 -540 200 -490 {}
-N 200 -560 200 -540 {}
-N 140 -460 160 -460 {}
-N 140 -540 140 -460 {}
-N 140 -540 200 -540 {}
-N 200 -540 340 -540 {}
-N 340 -540 340 -460 {}
-N 340 -460 360 -460 {}
-N 200 -430 200 -380 {}
-N 200 -460 310 -460 {}
-N 310 -460 310 -380 {}
-N 400 -430 400 -380 {}
-N 400 -460 510 -460 {}
-N 510 -460 510 -380 {}
+T {low-threshold diode, so that VCAS stays
+clear of VDD at 1.62 V and no longer
+follows the supply after the trim} 4445 -520 0 0 0.2 0.2 {}
 N 400 -960 400 -890 {}
 N 340 -860 360 -860 {}
 N 340 -860 340 -790 {}
 N 340 -790 400 -790 {}
 N 400 -830 400 -790 {}
-N 400 -790 400 -490 {}
+N 400 -790 400 -700 {}
 N 400 -860 510 -860 {}
 N 510 -960 510 -860 {}
 N 720 -960 720 -890 {}
@@ -282,11 +260,7 @@ N 3130 -960 3500 -960 {}
 N 3500 -960 3590 -960 {}
 N 3590 -960 4340 -960 {}
 N 4340 -960 4430 -960 {}
-N 100 -380 200 -380 {}
-N 200 -380 310 -380 {}
-N 310 -380 400 -380 {}
-N 400 -380 510 -380 {}
-N 510 -380 3920 -380 {}
+N 100 -380 3920 -380 {}
 N 3920 -380 4010 -380 {}
 N 4010 -380 4340 -380 {}
 N 4340 -380 4430 -380 {}
@@ -342,25 +316,15 @@ C {devices/ipin.sym} 3220 -640 0 0 {name=p8 lab=HALF sim_pinnumber=8}
 C {devices/iopin.sym} 4040 -480 0 0 {name=p9 lab=VBIAS sim_pinnumber=9}
 C {devices/iopin.sym} 4220 -740 0 1 {name=p10 lab=VCAS sim_pinnumber=10}
 C {devices/iopin.sym} 4620 -740 0 1 {name=p11 lab=VCAS1 sim_pinnumber=11}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 -780 0 0 {name=RREF[23:0]
-L=3.13
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 200 -830 0 0 {name=l2 lab=VDD,CHAIN[1:23]}
-C {devices/lab_pin.sym} 200 -730 0 0 {name=l3 lab=CHAIN[1:23],NREF}
-C {devices/lab_pin.sym} 120 -780 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -460 0 0 {name=MREF L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -460 0 0 {name=MSINK L=1 W=10 nf=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -860 0 0 {name=MPDIODE L=1 W=14 nf=14 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -560 0 1 {name=l9 lab=NREF}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=34 nf=34 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -860 0 0 {name=MUNIT0 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -860 0 0 {name=MUNIT1 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=MUNIT2 L=1 W=8 nf=8 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 -860 0 0 {name=MUNIT3 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3020 -860 0 0 {name=MUNIT4 L=1 W=32 nf=32 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 -860 0 0 {name=MHALF L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/iopin.sym} 400 -700 0 0 {name=p12 lab=PGATE sim_pinnumber=12}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -860 0 0 {name=MPDIODE L=1 W=7 nf=7 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=47 nf=47 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -860 0 0 {name=MUNIT0 L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -860 0 0 {name=MUNIT1 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=MUNIT2 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 -860 0 0 {name=MUNIT3 L=1 W=8 nf=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 -860 0 0 {name=MUNIT4 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 -860 0 0 {name=MHALF L=1 W=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3480 -640 0 0 {name=MSWITCH[5] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3020 -640 0 0 {name=MSWITCH[4] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -640 0 0 {name=MSWITCH[3] L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -392,12 +356,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 1010 -590 0 0 {name=MINVN[0] L=0.15 W=0.5 nf=1 mo
 C {devices/lab_pin.sym} 1030 -740 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 1030 -540 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -430 0 0 {name=MDIODE L=0.3 W=6 nf=2 sa=0.29 sb=0.29 sd=0.29 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4320 -860 0 0 {name=MCASFEED L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 -860 0 0 {name=MCASFEED L=1 W=12 nf=12 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 -620 0 0 {name=MCASTOP L=0.3 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4720 -860 0 0 {name=MCASFEED1 L=1 W=16 nf=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 -500 0 0 {name=MCASBOTTOM L=0.3 W=12 nf=4 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4720 -860 0 0 {name=MCASFEED1 L=1 W=12 nf=12 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4720 -620 0 0 {name=MCASTOP1 L=0.3 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4720 -500 0 0 {name=MCASBOTTOM1 L=0.3 W=6 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4720 -500 0 0 {name=MCASBOTTOM1 L=0.3 W=12 nf=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4580 -815 0 1 {name=l72 lab=PGATE}
 C {devices/lab_pin.sym} 560 -815 0 1 {name=l70 lab=PGATE}
 C {devices/lab_pin.sym} 4180 -815 0 1 {name=l71 lab=PGATE}

@@ -39,3 +39,6 @@ T {VCAS} 60 64 0 0 0.2 0.2 {hcenter=true}
 B 5 97.5 97.5 102.5 102.5 {name=VCAS1 dir=inout sim_pinnumber=11}
 L 7 100 100 100 80 {}
 T {VCAS1} 100 64 0 0 0.2 0.2 {hcenter=true}
+B 5 147.5 -2.5 152.5 2.5 {name=PGATE dir=inout sim_pinnumber=12}
+L 7 150 0 130 0 {}
+T {PGATE} 125 -4 0 1 0.2 0.2 {}

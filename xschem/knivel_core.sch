@@ -87,3 +87,18 @@ T {one switch for each switched island of M2,
 enabled in groups of 4, 2 and 1 islands} 560 -1000 0 0 0.2 0.2 {}
 T {one switch for each island of M3,
 enabled in groups of 4, 2 and 1 islands} 1060 -1000 0 0 0.2 0.2 {}
+C {reference.sym} 300 -1200 0 0 {name=xreference}
+C {devices/lab_pin.sym} 240 -1300 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 240 -1100 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 450 -1250 0 1 {name=l19 lab=FORCE}
+C {devices/lab_pin.sym} 450 -1210 0 1 {name=l20 lab=MILLER}
+C {devices/lab_pin.sym} 450 -1170 0 1 {name=l21 lab=DRIVE}
+C {devices/lab_pin.sym} 450 -1140 0 1 {name=l22 lab=PGATE}
+C {devices/lab_pin.sym} 150 -1230 0 0 {name=l23 lab=VREF}
+C {devices/lab_pin.sym} 150 -1190 0 0 {name=l24 lab=SENSE}
+C {devices/lab_pin.sym} 450 -400 0 1 {name=l25 lab=PGATE}
+C {devices/ipin.sym} 100 -1400 0 0 {name=p24 lab=VREF sim_pinnumber=24}
+C {devices/iopin.sym} 100 -1370 0 1 {name=p25 lab=FORCE sim_pinnumber=25}
+C {devices/ipin.sym} 100 -1340 0 0 {name=p26 lab=SENSE sim_pinnumber=26}
+C {devices/iopin.sym} 100 -1310 0 1 {name=p27 lab=MILLER sim_pinnumber=27}
+C {devices/iopin.sym} 100 -1280 0 1 {name=p28 lab=DRIVE sim_pinnumber=28}
