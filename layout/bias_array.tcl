@@ -56,18 +56,18 @@ proc bias_array {} {
 
     # Unit map, top row first. Every binary leg, the base, the diode and the cascode feed
     # sit in point-symmetric pairs about the half leg H at the centre, inside a ring of dummies X.
-    # LEG[0], the base and the diode have odd counts, so one unit of each faces a dummy across H.
-    # The 98 active sites fill the middle 15 columns, and the two columns on each side stay dummies
+    # LEG[0], the base and the diode have odd counts, so LEG[0] faces a dummy and the diode a base unit across H.
+    # The 104 active sites fill the middle 15 columns, and the two columns on each side stay dummies
     # because the switch row and the buses keep their 21 column pitch.
     set map {
         XXXXXXXXXXXXXXXXXXXXX
-        XXXXBCBBDBBBBBCBBXXXX
+        XXXBBCBBDBBBBBCBBBXXX
         XXXB4CB4BDB4BCB4BBXXX
         XXXB4324BDB4C3B42BXXX
         XXXC3DB310HX13BD3CXXX
         XXXB24B3C4BDB4234BXXX
         XXXBB4BCB4BDB4BC4BXXX
-        XXXXBBCBBBXBXBBCBXXXX
+        XXXBBBCBBBBBBBBCBBXXX
         XXXXXXXXXXXXXXXXXXXXX
     }
     set drain {0 LEG[0] 1 LEG[1] 2 LEG[2] 3 LEG[3] 4 LEG[4] H LEG[5] B VBIAS D PGATE C VCAS X VDD}

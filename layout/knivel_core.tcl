@@ -90,12 +90,13 @@ draw_device knivel_core_segment sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.13 gu
 # Draw RSOURCE at L = 0.51 because the kit draws L = 0.5 as 0.34 um of resistor body, which Magic's rule P+ poly.1a refuses.
 draw_device knivel_core_source sky130_fd_pr__res_high_po_5p73 {w 5.73 l 0.51 guard 0}
 draw_device knivel_core_rbias sky130_fd_pr__res_high_po_0p35 {w 0.35 l 49.4 guard 0}
-draw_device knivel_core_input sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 4 guard 0 topc 1 botc 0 viagate 0}
-draw_device knivel_core_end sky130_fd_pr__nfet_01v8 {w 2 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0}
-draw_device knivel_core_tail sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_input sky130_fd_pr__nfet_01v8 {w 0.5 l 4 nf 4 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_end sky130_fd_pr__nfet_01v8 {w 0.5 l 4 nf 1 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_unit sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0}
+draw_device knivel_core_tail sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 4 guard 0 topc 1 botc 0 viagate 0}
 draw_device knivel_core_sink sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 16 guard 0 topc 1 botc 0 viagate 0}
 draw_device knivel_core_load sky130_fd_pr__pfet_01v8_lvt {w 1 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
-draw_device knivel_core_drive sky130_fd_pr__pfet_01v8_lvt {w 1 l 1 nf 8 guard 0 topc 0 botc 1 viagate 0}
+draw_device knivel_core_drive sky130_fd_pr__pfet_01v8_lvt {w 1 l 1 nf 32 guard 0 topc 0 botc 1 viagate 0}
 draw_device knivel_core_biasfeed sky130_fd_pr__pfet_01v8 {w 0.42 l 20 nf 1 guard 0 topc 0 botc 1 viagate 0}
 bias_array
 set bias_pins [dict create]
@@ -349,7 +350,7 @@ foreach x [list [expr {$source_left - 0.735}] [expr {$source_right + 0.335}]] {
 }
 draw_rect m2 [expr {$replica_x - 0.15}] [expr {$source_upper - 1.4}] [expr {$replica_x + 0.15}] -0.1
 draw_via via1 [expr {$replica_x - 0.13}] [expr {$source_upper - 1.4}] [expr {$replica_x + 0.13}] [expr {$source_upper - 1.0}]
-set bottom [expr {min($top - $bias_width, $source_lower - $source_height / 2)}]
+set bottom -17.75
 
 # BIAS RESISTOR
 place_cell knivel_core_rbias $replica_x $rbias_y 90
@@ -599,14 +600,16 @@ draw_rect m1 [expr {$well_right - 0.03}] $rail_vdd [expr {$lane + 0.4}] [expr {$
 draw_via via1 $lane [expr {$rail_vdd + 0.05}] [expr {$lane + 0.4}] [expr {$rail_vdd + 0.39}]
 
 # REFERENCE OTA
-# Three rows between the VBIAS line and the VSS strap. MSINK stands on the strap, the input row and the
-# bias nfets on a tap rail of their own, and the pfets hang from an n-well tap rail. Every terminal rises
-# or falls on metal1 to its net's track in the channel beside its row, as in the bias cell.
+# Three rows between the VBIAS line and the VSS strap, MSINK's second half under the strap, and MDRIVE
+# under the bias cell. MSINK stands on both sides of the strap, the input row and the bias nfets on a tap
+# rail of their own, and the pfets hang from n-well tap rails. Every terminal rises or falls on metal1 to
+# its net's track in the channel beside its row, as in the bias cell.
 # MINREF and MINSENSE are one ABBA device, with a separate dummy on VSS at each end.
 # Each master gives its source and drain offsets, its gate offsets, and the spans of its contacts.
 set ota_masters {
-    input    {sd {-4.58 -2.29 0 2.29 4.58} gates {-3.435 -1.145 1.145 3.435} span {-1.155 0.845} pc {1.035 1.205}}
-    tail     {sd {-1.145 1.145} gates {0} span {-0.655 0.345} pc {0.535 0.705}}
+    input    {sd {-8.58 -4.29 0 4.29 8.58} gates {-6.435 -2.145 2.145 6.435} span {-0.405 0.095} pc {0.285 0.455}}
+    unit     {sd {-1.145 1.145} gates {0} span {-0.655 0.345} pc {0.535 0.705}}
+    tail     {sd {-4.58 -2.29 0 2.29 4.58} gates {-3.435 -1.145 1.145 3.435} span {-0.655 0.345} pc {0.535 0.705}}
     load     {sd {-2.58 -1.29 0 1.29 2.58} gates {-1.935 -0.645 0.645 1.935} span {-0.32 0.68} pc {-0.725 -0.555}}
     biasfeed {sd {-10.145 10.145} gates {-4.46} span {-0.03 0.39} pc {-0.435 -0.265}}
 }
@@ -617,55 +620,68 @@ for {set j 0} {$j < 16} {incr j} {lappend sink_gates [expr {($j - 7.5) * 2.29}]}
 dict set ota_masters sink [list sd $sink_sd gates $sink_gates span {-0.655 0.345} pc {0.535 0.705}]
 set drive_sd {}
 set drive_gates {}
-for {set j 0} {$j <= 8} {incr j} {lappend drive_sd [expr {($j - 4) * 1.29}]}
-for {set j 0} {$j < 8} {incr j} {lappend drive_gates [expr {($j - 3.5) * 1.29}]}
+for {set j 0} {$j <= 32} {incr j} {lappend drive_sd [expr {($j - 16) * 1.29}]}
+for {set j 0} {$j < 32} {incr j} {lappend drive_gates [expr {($j - 15.5) * 1.29}]}
 dict set ota_masters drive [list sd $drive_sd gates $drive_gates span {-0.32 0.68} pc {-0.725 -0.555}]
 
 set sink_y -13.435
+set sink_lower_y -15.815
 set input_y -9.765
 set pfet_y -5.415
+set drive_y -15.33
 set input_rail -11.66
 set pfet_rail -4.435
-set input_x 78.285
-set end_offset 6.615
-set ota_channels [dict create sink {-12.4 -11.96} middle {-8.23 -7.79 -7.35 -6.91 -6.47}]
+set drive_rail -14.35
+set input_x 60.37
+set end_offset 11.615
+set ota_channels [dict create sink {-12.4 -11.96} lower {-16.85 -17.29} middle {-8.23 -7.79 -7.35 -6.91 -6.47} \
+    drive {-16.39 -16.83}]
 set drive_lane [dict get $lanes DRIVE]
 set ota_risers [dict create \
-    sink [dict create NBIAS 67.0 DRIVE [list 57.0 [expr {$drive_lane + 0.2}]]] \
-    middle [dict create NBIAS 67.0 DRIVE 57.0 MILLER 62.0 VREF 74.85 SENSE 77.14]]
+    sink [dict create NBIAS 67.0] \
+    lower [dict create NBIAS 67.0] \
+    middle [dict create NBIAS 67.0 MILLER 84.0 VREF 55.0 SENSE 59.0] \
+    drive [dict create MILLER 90.8]]
 
 # Each row lists its supply, its rail, the side of its channel, its channel and its devices.
+# A device may give its orientation, v for upside down.
 set drive_nets {}
-for {set j 0} {$j <= 8} {incr j} {lappend drive_nets [expr {$j % 2 ? "DRIVE" : "VDD"}]}
+for {set j 0} {$j <= 32} {incr j} {lappend drive_nets [expr {$j % 2 ? "DRIVE" : "VDD"}]}
 set sink_nets {}
 for {set j 0} {$j <= 16} {incr j} {lappend sink_nets [expr {$j % 2 ? "DRIVE" : "VSS"}]}
 set ota_rows [list \
     [list VSS $strap 1 sink [list \
         [list sink 66.0 $sink_y $sink_nets [lrepeat 16 NBIAS]]]] \
+    [list VSS $strap -1 lower [list \
+        [list sink 66.0 $sink_lower_y $sink_nets [lrepeat 16 NBIAS] v]]] \
     [list VSS $input_rail 1 middle [list \
-        [list tail 65.31 $input_y {VSS NBIAS} {NBIAS}] \
-        [list tail 68.49 $input_y {VSS TAIL} {NBIAS}] \
+        [list unit 76.165 $input_y {VSS NBIAS} {NBIAS}] \
+        [list tail 82.78 $input_y {VSS TAIL VSS TAIL VSS} [lrepeat 4 NBIAS]] \
         [list input $input_x $input_y {MIRROR TAIL MILLER TAIL MIRROR} {VREF SENSE SENSE VREF}]]] \
     [list VDD $pfet_rail -1 middle [list \
         [list load 50.5 $pfet_y {MIRROR VDD MILLER VDD MIRROR} [lrepeat 4 MIRROR]] \
-        [list drive 59.535 $pfet_y $drive_nets [lrepeat 8 MILLER]] \
-        [list biasfeed 76.13 [expr {$pfet_y - 0.29}] {NBIAS VDD} {VSS}]]]]
+        [list biasfeed 76.13 [expr {$pfet_y - 0.29}] {NBIAS VDD} {VSS}]]] \
+    [list VDD $drive_rail -1 drive [list \
+        [list drive 112.0 $drive_y $drive_nets [lrepeat 32 MILLER]]]]]
 
 # devices and straps
-# The gate of MBIASFEED drops onto the metal of the left dummy, which is VSS.
+# The gate of MBIASFEED drops onto the metal of the right dummy, which is VSS.
 set ota_wires [dict create]
 foreach row $ota_rows {
     lassign $row supply rail side channel devices
     foreach device $devices {
-        lassign $device master x y sd_nets gate_nets
-        place_cell knivel_core_$master $x $y
+        lassign $device master x y sd_nets gate_nets orientation
+        if {$orientation eq ""} {set orientation 0}
+        place_cell knivel_core_$master $x $y $orientation
         set geometry [dict get $ota_masters $master]
         lassign [dict get $geometry span] low high
+        if {$orientation eq "v"} {lassign [list [expr {-$high}] [expr {-$low}]] low high}
         set stubs {}
         foreach offset [dict get $geometry sd] net $sd_nets {
             lappend stubs $net [expr {$x + $offset}] 0.13 [expr {$y + $low}] [expr {$y + $high}]
         }
         lassign [dict get $geometry pc] low high
+        if {$orientation eq "v"} {lassign [list [expr {-$high}] [expr {-$low}]] low high}
         foreach offset [dict get $geometry gates] net $gate_nets {
             set gx [expr {$x + $offset}]
             draw_rect mcon [expr {$gx - 0.085}] [expr {$y + $low}] [expr {$gx + 0.085}] [expr {$y + $high}]
@@ -676,7 +692,7 @@ foreach row $ota_rows {
                 if {$side > 0} {set low [expr {$rail + 0.2}]} else {set high [expr {$rail + 0.2}]}
                 draw_rect m1 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
             } elseif {$net eq "VSS"} {
-                draw_rect m1 [expr {$sx - $half}] [expr {$input_y + 1.0}] [expr {$sx + $half}] $high
+                draw_rect m1 [expr {$sx - $half}] [expr {$input_y + 0.3}] [expr {$sx + $half}] $high
             } else {
                 dict update ota_wires $channel found {dict lappend found $net [list $sx $half $low $high]}
             }
@@ -690,11 +706,12 @@ foreach j {8 10 12 14 16} {
 }
 foreach x [list [expr {$input_x - $end_offset}] [expr {$input_x + $end_offset}]] {
     place_cell knivel_core_end $x $input_y
-    draw_rect mcon [expr {$x - 0.085}] [expr {$input_y + 1.035}] [expr {$x + 0.085}] [expr {$input_y + 1.205}]
-    draw_rect m1 [expr {$x - 1.29}] [expr {$input_rail + 0.2}] [expr {$x + 1.29}] [expr {$input_y + 1.235}]
+    draw_rect mcon [expr {$x - 0.085}] [expr {$input_y + 0.285}] [expr {$x + 0.085}] [expr {$input_y + 0.455}]
+    draw_rect m1 [expr {$x - 2.29}] [expr {$input_rail + 0.2}] [expr {$x + 2.29}] [expr {$input_y + 0.485}]
 }
 
 # channel tracks
+# Every DRIVE track runs on to the DRIVE lane.
 set ota_tracks [dict create]
 dict for {channel tracks} $ota_channels {
     set nets [dict get $ota_wires $channel]
@@ -704,6 +721,7 @@ dict for {channel tracks} $ota_channels {
         set xs {}
         foreach pin $list {lappend xs [lindex $pin 0]}
         if {[dict exists $risers $net]} {lappend xs {*}[dict get $risers $net]}
+        if {$net eq "DRIVE"} {lappend xs [expr {$drive_lane + 0.2}]}
         lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
     set ends {}
@@ -721,7 +739,7 @@ dict for {channel tracks} $ota_channels {
             draw_rect via1 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
         }
         if {[dict exists $risers $net]} {
-            set rx [lindex [dict get $risers $net] 0]
+            set rx [dict get $risers $net]
             draw_rect via2 [expr {$rx - 0.14}] [expr {$ty - 0.14}] [expr {$rx + 0.14}] [expr {$ty + 0.14}]
         }
         dict set ota_tracks $channel $net $ty
@@ -729,28 +747,33 @@ dict for {channel tracks} $ota_channels {
 }
 
 # risers
-foreach net {NBIAS DRIVE} {
-    set x [lindex [dict get $ota_risers middle $net] 0]
-    draw_rect m3 [expr {$x - 0.2}] [expr {[dict get $ota_tracks sink $net] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[dict get $ota_tracks middle $net] + 0.2}]
-}
+set x [dict get $ota_risers middle NBIAS]
+draw_rect m3 [expr {$x - 0.2}] [expr {[dict get $ota_tracks lower NBIAS] - 0.2}] \
+    [expr {$x + 0.2}] [expr {[dict get $ota_tracks middle NBIAS] + 0.2}]
 foreach net {MILLER VREF SENSE} {
     set x [dict get $ota_risers middle $net]
     draw_rect m3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {[dict get $ota_tracks middle $net] + 0.2}]
 }
+set y [dict get $ota_tracks drive MILLER]
+draw_rect m3 [expr {[dict get $ota_risers middle MILLER] - 0.2}] [expr {$y - 0.2}] \
+    [expr {[dict get $ota_risers drive MILLER] + 0.2}] [expr {$y + 0.2}]
 set y [pin_y DRIVE]
 draw_rect m2 $drive_lane $bottom [expr {$drive_lane + 0.4}] [expr {$y + 0.2}]
 draw_via via2 $drive_lane [expr {$y - 0.2}] [expr {$drive_lane + 0.4}] [expr {$y + 0.2}]
 pin_stub DRIVE [expr {$drive_lane - 0.05}]
 
-# rails and well
-draw_tap_rail psubdiff 63.7 $input_rail 86.5 [expr {$input_rail + 0.44}]
+# rails and wells
+draw_tap_rail psubdiff 45.9 $input_rail 87.8 [expr {$input_rail + 0.44}]
 draw_rect nwell 47.3 -6.3 86.9 [expr {$pfet_rail + 0.74}]
 draw_ntap 47.6 $pfet_rail 86.6 [expr {$pfet_rail + 0.44}]
+draw_rect nwell 90.9 [expr {$drive_y - 0.885}] 133.1 [expr {$drive_rail + 0.74}]
+draw_ntap 91.2 $drive_rail 132.8 [expr {$drive_rail + 0.44}]
 set lane [dict get $lanes VDD_REFERENCE]
 draw_rect m1 86.6 $pfet_rail [expr {$lane + 0.4}] [expr {$pfet_rail + 0.44}]
 draw_via via1 $lane [expr {$pfet_rail + 0.05}] [expr {$lane + 0.4}] [expr {$pfet_rail + 0.39}]
-draw_rect m2 $lane $pfet_rail [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
+draw_rect m1 $lane $drive_rail 91.2 [expr {$drive_rail + 0.44}]
+draw_via via1 $lane [expr {$drive_rail + 0.05}] [expr {$lane + 0.4}] [expr {$drive_rail + 0.39}]
+draw_rect m2 $lane $drive_rail [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
 draw_rect m1 [dict get $lanes VDD] $rail_vdd [expr {$lane + 0.4}] [expr {$rail_vdd + 0.44}]
 draw_via via1 $lane [expr {$rail_vdd + 0.05}] [expr {$lane + 0.4}] [expr {$rail_vdd + 0.39}]
 
@@ -787,7 +810,7 @@ draw_port DRIVE m2 $drive_lane $bottom [expr {$drive_lane + 0.4}] [expr {$bottom
 # OUTPUT FILES
 writeall force knivel_core knivel_core_island knivel_core_pair knivel_core_stack knivel_core_stack_lvt knivel_core_series \
     knivel_core_shunt knivel_core_pullup knivel_core_feed knivel_core_segment knivel_core_source knivel_core_rbias \
-    knivel_core_input knivel_core_end knivel_core_tail knivel_core_sink knivel_core_load knivel_core_drive \
+    knivel_core_input knivel_core_end knivel_core_unit knivel_core_tail knivel_core_sink knivel_core_load knivel_core_drive \
     knivel_core_biasfeed knivel_core_bias
 load knivel_core
 gds write knivel_core.gds

@@ -18,8 +18,8 @@ xdamp OUT VDD VSS sky130_fd_pr__res_high_po_5p73 l=2.3
 * The OTA senses FORCE through a 0 V source, where the loop bench injects its test signal.
 * The Miller MIM and its zero resistor sit outside the drawn core, beside the other MIMs.
 vloop FORCE SENSE dc 0
-xzero MILLER MILLERZERO VSS sky130_fd_pr__res_high_po_0p35 l=14
-xmiller MILLERZERO DRIVE sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xzero MILLER MILLERZERO VSS sky130_fd_pr__res_high_po_0p35 l=8
+xmiller MILLERZERO DRIVE sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * TRIM LOOP
 xcomparator VDD VSS CMPCLK REP VREF CMP comparator

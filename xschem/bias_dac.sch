@@ -11,9 +11,9 @@ T {7 fingers against 1 for a unit, so the unit
 is 1/7 of the reference and one LSB about
 1.5% of the core current} 420 -765 0 0 0.2 0.2 {}
 T {CURRENT ARRAY AND LEG SWITCHES} 700 -1060 0 0 0.4 0.4 {}
-T {47 base units, always on, which put every
-corner at code 15 to 17 of 31 and leave the
-code's own mismatch room at both ends} 825 -880 0 0 0.2 0.2 {}
+T {53 base units, always on, which centre the
+codes of the extracted core near 16 of 31 and
+leave the code's own mismatch room at both ends} 825 -880 0 0 0.2 0.2 {}
 T {one unit, one 1 um finger} 1305 -880 0 0 0.2 0.2 {}
 T {2 units} 1765 -880 0 0 0.2 0.2 {}
 T {4 units} 2225 -880 0 0 0.2 0.2 {}
@@ -318,7 +318,7 @@ C {devices/iopin.sym} 4220 -740 0 1 {name=p10 lab=VCAS sim_pinnumber=10}
 C {devices/iopin.sym} 4620 -740 0 1 {name=p11 lab=VCAS1 sim_pinnumber=11}
 C {devices/iopin.sym} 400 -700 0 0 {name=p12 lab=PGATE sim_pinnumber=12}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -860 0 0 {name=MPDIODE L=1 W=7 nf=7 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=47 nf=47 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -860 0 0 {name=MBASE L=1 W=53 nf=53 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -860 0 0 {name=MUNIT0 L=1 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -860 0 0 {name=MUNIT1 L=1 W=2 nf=2 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -860 0 0 {name=MUNIT2 L=1 W=4 nf=4 model=pfet_01v8 spiceprefix=X}

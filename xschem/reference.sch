@@ -13,17 +13,17 @@ T {L = 2 um for a small drain conductance,
 overdrive near 0.12 V so that MCOPY stays
 saturated with PGATE at 0.37 V (ss, -20 C,
 1.62 V). Both drains follow VDD} 360 -420 0 0 0.2 0.2 {}
-T {pair at L = 2 um for a low offset,
-two fingers each for a common centroid.
-The common mode is VDD - 0.5 V, which
-a pfet pair cannot reach at 1.62 V} 1060 -640 0 0 0.2 0.2 {}
+T {pair in strong inversion at W/L = 1/4, so
+that four tail units slew the Miller MIM in
+under 1 us at start-up while gm stays low.
+Two fingers each for a common centroid} 1060 -640 0 0 0.2 0.2 {}
 T {low-threshold mirror leaves the pair
 its drain voltage at ss, -20 C, 1.62 V} 1060 -1100 0 0 0.2 0.2 {}
-T {second stage, four times a mirror device
-at its current, so the first stage sits
-balanced. It swings down to one Vgs} 1760 -1100 0 0 0.2 0.2 {}
-T {sink of 16 tail units, about 5 uA, keeps
-gm of the second stage far above the
+T {second stage at the current density of the
+mirror, so the first stage sits balanced and
+FORCE stays within 1 mV of VREF} 1760 -1100 0 0 0.2 0.2 {}
+T {sink of 32 bias units, eight times the tail,
+keeps gm of the second stage far above the
 pair's, so the Miller zero stays clear of
 the loop's crossover} 1760 -320 0 0 0.2 0.2 {}
 T {own bias from a long pfet with its gate
@@ -55,12 +55,12 @@ C {devices/lab_pin.sym} 720 -530 0 1 {name=l8 lab=PGATE}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l10 lab=DRIVE}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -700 0 0 {name=MINREF L=2 W=4 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -700 0 0 {name=MINREF L=4 W=1 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -730 0 1 {name=l12 lab=MIRROR}
 C {devices/lab_pin.sym} 1120 -670 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 1080 -700 0 0 {name=l14 lab=VREF}
 C {devices/lab_pin.sym} 1120 -700 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MINSENSE L=2 W=4 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MINSENSE L=4 W=1 nf=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -730 0 1 {name=l16 lab=MILLER}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l18 lab=SENSE}
@@ -75,17 +75,17 @@ C {devices/lab_pin.sym} 1420 -1030 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1420 -970 0 1 {name=l25 lab=MILLER}
 C {devices/lab_pin.sym} 1380 -1000 0 0 {name=l26 lab=MIRROR}
 C {devices/lab_pin.sym} 1420 -1000 0 1 {name=l27 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -400 0 0 {name=MTAIL L=2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -400 0 0 {name=MTAIL L=2 W=4 nf=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -430 0 1 {name=l28 lab=TAIL}
 C {devices/lab_pin.sym} 1270 -370 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1230 -400 0 0 {name=l30 lab=NBIAS}
 C {devices/lab_pin.sym} 1270 -400 0 1 {name=l31 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1000 0 0 {name=MDRIVE L=1 W=8 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -1000 0 0 {name=MDRIVE L=1 W=32 nf=32 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -1030 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1820 -970 0 1 {name=l33 lab=DRIVE}
 C {devices/lab_pin.sym} 1780 -1000 0 0 {name=l34 lab=MILLER}
 C {devices/lab_pin.sym} 1820 -1000 0 1 {name=l35 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MSINK L=2 W=16 nf=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MSINK L=2 W=32 nf=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l36 lab=DRIVE}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l38 lab=NBIAS}
