@@ -16,7 +16,7 @@ let supply = v(supply)
 
 * HELD CODE
 * The code is the one that the search picks at tt, 1.62 V, without mismatch, and HALF is on as after DONE.
-let held_code = 22
+let held_code = 15
 alter vb4 dc = $&supply
 alter vb3 dc = 0
 alter vb2 dc = $&supply

@@ -126,6 +126,45 @@ Whole-circuit code at ff, 85 C
 Search steps from the operating point
    With the islands and switches the extracted core has 151 devices, and a trim sample took about 60 s alone against 24 s before, most of it in the six transients of the search. Each step of the search decks starts from its own operating point with the trial code already settled, so the comparator clock now rises 5 ns in and the step ends at 15 ns. The codes at the five corners and the trim error at tt without mismatch (−0.17%) are unchanged, and a trim sample takes about 20 s (``signoff sim signoff/knivel.toml trim --samples 0`` at the five corners).
 
+Reference that holds after the trim
+-----------------------------------
+
+The figures in this section come from schematic runs of scratch decks under ``build/trials`` with ``signoff sim ... --schematic``: the reference alone with an injection at its sense input, and a copy of the drift bench, one search and then the supply and the temperature moved with the code kept. The extracted figures are in the datasheet.
+
+Miller zero in the right half plane
+   The first OTA had a sink of four tail units and a Miller MIM of 1.8 pF behind a 22 kΩ resistor. The loop gain carries the factor gm·Rref of MREG, about 8, so the crossover lies near 8·gm1/Cc, close to the zero at gm2/Cc of the second stage. The phase margin read 20° at tt, 1.62 V and −2° at ff, −20 C, 1.62 V. With a larger zero resistor the loop gain flattened above the zero and crossed 0 dB only near 60 MHz at 1.98 V. We raised the sink to 16 tail units (about 5 µA), so that gm2 stands far above 8·gm1, and set the zero resistor to 15 kΩ with 3.2 pF. The margin then read 70° to 90° at the five corners and both supply ends.
+
+Reference too slow at power-up
+   The first CI run with the reference (commit 74aa733) missed the whole bench's current row at two corners, with codes 3 at tt, 0 at ss, 85 C and 15 at ff, 85 C where the search decks chose 21. At power-up the OTA's output sits high, MREG and MCOPY carry several times their current, and the first stage must slew the Miller MIM down by about 1 V with its 0.3 to 0.9 µA tail. A scratch run of the reference alone, supply ramped in 0.2 µs, read MCOPY 341% high at 2.5 µs and 125% high at 3 µs at tt, while the first decision falls about 3 µs after the ramp. The same slewing showed in the supply step record (Supply step, below). In a pair in weak inversion the slew rate and the crossover are tied, so we moved the pair into strong inversion (W/L of 1/4 µm at L = 4 µm), gave the tail four bias units, the sink 32 and the second stage 32 fingers at the mirror's current density, and cut the MIM to 1.15 pF (24 by 24 µm) behind 9 kΩ (L = 8 µm). The reference alone then settles within 0.4% in 1 µs at ss, 85 C and faster elsewhere, FORCE sits within 0.9 mV of VREF, and the loop bench reads 68° to 98° of margin at the five corners and both supply ends on the schematic. A 14 µm zero resistor with the smaller MIM let the loop gain flatten above 0 dB again at ss, −20 C, 1.98 V (53°), so it stays at 8 µm. On the extracted core the loop bench then read 62° at ff, −20 C, so the MIM is now 28 by 28 µm (1.57 pF), which read 69° or more in a scratch copy of the loop bench at four corners, extracted.
+
+Supply drift of the first cut
+   With the unit at one 1 µm finger, 47 base units and a 7-finger PGATE diode, the codes sat at 15 to 17 at the five corners, but the core current moved by +3.33% at ss, −20 C from 1.62 to 1.98 V and by −3.09% at ff, −20 C from 1.98 to 1.62 V. Split by stage at ss, −20 C, MCOPY against MREG gave +0.94%, the DAC against MCOPY +0.97% and the core against the DAC +1.38%. The cascode bias was the largest term. Its two stacked nfet diodes needed about 1.57 V at ss, −20 C, so the VCAS feed sat in triode 50 mV under VDD at 1.62 V, and VCAS and M1's drain followed the supply. We made three attempts, all on the schematic at the five corners:
+
+   - The lower diode of each stack replaced by a 0.35 µm res_high_po whose drop tracks Rref. VCAS fell to 1.21 to 1.27 V and no longer followed VDD, but M1 at the lower drain voltage moved more with each millivolt, and the drift read −3.09% to +2.78%. A lower device with its gate on VCAS instead collapsed VCAS to 0.8 V and sent the search to code 31. Not kept.
+   - MREG and MCOPY at L = 2 µm (20 µm wide) for a smaller drain conductance, with the resistor stack. The drift read −2.96% to +2.62%. Kept.
+   - The lower diode of each stack as a low-threshold nfet of 12/0.3 µm, which holds VCAS at 1.33 to 1.49 V, clear of VDD at 1.62 V. The drift read −2.26% to +2.30% and the temperature drift −1.19% to +1.24%. Kept. DAC units at L = 2 µm in place of 1 µm, tried alongside, gave no gain (−2.86% to +2.71% with the resistor stack). Not kept.
+
+Codes after extraction
+   The schematic carries the drawn stress of the two-finger VBIAS diode and the extraction does not, so with the finer step the extracted search sits about six codes above the schematic's: code 22 against 16 at tt, 1.62 V without mismatch with 47 base units (``signoff sim signoff/knivel.toml trim --samples 0 --at vdd=1.62``, with and without ``--schematic``). The first CI run with the reference (74aa733) then put the mismatch run's codes at 19 to 30, one sample at code 30 at three corners, while the code row judged tt alone. We raised the base to 53 units, which turned 13 dummies of the unit map's active block into base units in point-symmetric pairs, and gave the code rows every corner. The extracted search then picks 14 to 16 at the five corners without mismatch, and 15 at tt, 1.62 V, which the untrimmed bench now holds. The step stays one unit, about 1.4% of the core current at code 16.
+
+Supply step
+   The supply step record first read the core current 6.1% high at the end of a 100 mV ramp in 1 µs at tt, settling to +0.48% (extracted, ``make supply-step`` on 74aa733). A scratch copy that printed the reference's nodes showed FORCE 30 mV under VREF at the end of the ramp. The Miller MIM sits between a node that follows VDD and one that stays put, so the ramp drew 0.32 µA through it, about two thirds of the first stage's tail at the time. With the start-up fix above the lag fell to 9 mV and the peak to +1.7% on the schematic. The figures of the extracted core are in the datasheet.
+
+Trim spread against 5%
+   The mean ± 3 sigma of the trim error over the mismatch run reached +5.25% at ss, 85 C in the first CI run with the reference and +5.14% at ss, −20 C with the faster reference and 53 base units (``signoff sim signoff/knivel.toml trim`` at ss, −20 C, ss, 85 C and ff, −20 C, extracted). The core to replica ratio carries a sigma of 1.1 to 1.4% from the mismatch of M1r and M1, and its mean moves from about −0.6% at ff, −20 C to +0.8% at ss, so 3 sigma with the slow corners' mean leaves no room. We made three attempts:
+
+   - The replica's source resistor as a res_generic_po of 10/2.3 µm, which does not follow the resistor corner, on the schematic without mismatch. The ratio's mean spread between ff, −20 C and ss, 85 C grew from 1.46% to 1.84%, so the resistor corner partly offsets the process spread. Not kept.
+   - Ten source segments in place of nine, which moved the ratio's mean by about −0.4% on the schematic's mismatch run. The drawn core's ratio then fell to 7.879 at ff, −20 C, under its row's 7.88. Not kept.
+   - Ten segments at L = 0.61 µm, about half the shift. The core ratio held (7.897 to 8.019), but the new netlist drew other mismatch values, and the trim error's sigma rose to 1.40 to 1.75%. Mean ± 3 sigma read −5.86% at ff, −20 C and −5.40% to +5.09% at ss, −20 C. Not kept.
+
+   The design keeps nine segments at L = 0.51 µm. The row stays in ``signoff/pending`` with its figure from the sign-off run. A larger replica would lower the ratio's sigma, at the cost of the replica current that the 1:8 ratio fixes.
+
+Noise figure with the reference
+   Against the sign-off run of the gain step (12b2117), the CI run on 431c8be reads the mode-00 gain 0.04 to 0.48 dB lower and the noise figure 0.01 to 0.17 dB higher, most at ff, 85 C (15.75 dB and 2.75 dB), all rows still met. The low-gain rows, already open, moved by up to 0.42 dB (mode 10 at ff, 85 C, 10.33 dB). The largest change in the core's operating point is the cascode bias, 1.33 to 1.49 V in place of about 1.55 V and more, which lowers M1's drain voltage. We have not split the change by cause.
+
+Loop gain by voltage injection alone
+   The first loop deck injected a voltage at the 0 V source between FORCE and the OTA's sense input and read −v(FORCE)/v(SENSE). Above about 30 MHz the sense input no longer loads FORCE lightly, and the gain read that way rose back through 0 dB near 350 MHz, so no margin could be read. The loop bench now also injects a current at SENSE and combines the two runs by Middlebrook's method, which crosses 0 dB once at every corner and supply. A loop gain that crosses more than once prints no figure, and the row fails.
+
 Benches
 -------
 
