@@ -17,11 +17,16 @@ let supply = v(supply)
 * HELD CODE
 * The code is the one that the search picks at tt, 1.62 V, without mismatch, and HALF is on as after DONE.
 let held_code = 15
-alter vb4 dc = $&supply
-alter vb3 dc = 0
-alter vb2 dc = $&supply
-alter vb1 dc = 0
-alter vb0 dc = 0
+let level = supply*floor(held_code/16)
+alter vb4 dc = $&level
+let level = supply*(floor(held_code/8) - 2*floor(held_code/16))
+alter vb3 dc = $&level
+let level = supply*(floor(held_code/4) - 2*floor(held_code/8))
+alter vb2 dc = $&level
+let level = supply*(floor(held_code/2) - 2*floor(held_code/4))
+alter vb1 dc = $&level
+let level = supply*(held_code - 2*floor(held_code/2))
+alter vb0 dc = $&level
 alter vhalf dc = $&supply
 echo "code = $&held_code"
 
