@@ -129,7 +129,7 @@ Search steps from the operating point
 Reference that holds after the trim
 -----------------------------------
 
-The figures in this section come from schematic runs of scratch decks under ``build/trials`` with ``signoff sim ... --schematic``: the reference alone with an injection at its sense input, and a copy of the drift bench, one search and then the supply and the temperature moved with the code kept. The extracted figures are in the datasheet.
+Unless a paragraph names another run, the figures in this section come from schematic runs of scratch decks under ``build/trials`` with ``signoff sim ... --schematic``: the reference alone with an injection at its sense input or a supply ramp, and a copy of the drift bench, one search and then the supply and the temperature moved with the code kept. The sign-off figures are in the datasheet.
 
 Miller zero in the right half plane
    The first OTA had a sink of four tail units and a Miller MIM of 1.8 pF behind a 22 kΩ resistor. The loop gain carries the factor gm·Rref of MREG, about 8, so the crossover lies near 8·gm1/Cc, close to the zero at gm2/Cc of the second stage. The phase margin read 20° at tt, 1.62 V and −2° at ff, −20 C, 1.62 V. With a larger zero resistor the loop gain flattened above the zero and crossed 0 dB only near 60 MHz at 1.98 V. We raised the sink to 16 tail units (about 5 µA), so that gm2 stands far above 8·gm1, and set the zero resistor to 15 kΩ with 3.2 pF. The margin then read 70° to 90° at the five corners and both supply ends.
@@ -145,10 +145,10 @@ Supply drift of the first cut
    - The lower diode of each stack as a low-threshold nfet of 12/0.3 µm, which holds VCAS at 1.33 to 1.49 V, clear of VDD at 1.62 V. The drift read −2.26% to +2.30% and the temperature drift −1.19% to +1.24%. Kept. DAC units at L = 2 µm in place of 1 µm, tried alongside, gave no gain (−2.86% to +2.71% with the resistor stack). Not kept.
 
 Codes after extraction
-   The schematic carries the drawn stress of the two-finger VBIAS diode and the extraction does not, so with the finer step the extracted search sits about six codes above the schematic's: code 22 against 16 at tt, 1.62 V without mismatch with 47 base units (``signoff sim signoff/knivel.toml trim --samples 0 --at vdd=1.62``, with and without ``--schematic``). The first CI run with the reference (74aa733) then put the mismatch run's codes at 19 to 30, one sample at code 30 at three corners, while the code row judged tt alone. We raised the base to 53 units, which turned 13 dummies of the unit map's active block into base units in point-symmetric pairs, and gave the code rows every corner. The extracted search then picks 14 to 16 at the five corners without mismatch, and 15 at tt, 1.62 V, which the untrimmed bench now holds. The step stays one unit, about 1.4% of the core current at code 16.
+   The schematic carries the drawn stress of the two-finger VBIAS diode and the extraction does not, so with the finer step the extracted search sits about six codes above the schematic's: code 22 against 16 at tt, 1.62 V without mismatch with 47 base units (``signoff sim signoff/knivel.toml trim --samples 0 --at vdd=1.62``, with and without ``--schematic``). The first CI run with the reference (74aa733) then put the mismatch run's codes at 19 to 30, one sample at code 30 at three corners, while the code row judged tt alone. We raised the base to 53 units, which turned 13 dummies of the unit map's active block into base units in point-symmetric pairs, and gave the code rows every corner. The extracted search then picks 14 to 16 at the five corners without mismatch, and 15 at tt, 1.62 V, which the untrimmed bench now holds. The step stays one unit, about 1.4% of the core current at code 16. At the crossings of highest and lowest code (``make code-crossings``, extracted) the mismatch run put the codes at 11 to 21 (ss, −20 C, low R, 1.62 V) and 8 to 18 (ff, 85 C, high R, 1.98 V), with a code sigma of 2.33 and 2.34 and mean ± 3 sigma of −4.14% to +3.23% and −2.58% to +4.56%.
 
 Supply step
-   The supply step record first read the core current 6.1% high at the end of a 100 mV ramp in 1 µs at tt, settling to +0.48% (extracted, ``make supply-step`` on 74aa733). A scratch copy that printed the reference's nodes showed FORCE 30 mV under VREF at the end of the ramp. The Miller MIM sits between a node that follows VDD and one that stays put, so the ramp drew 0.32 µA through it, about two thirds of the first stage's tail at the time. With the start-up fix above the lag fell to 9 mV and the peak to +1.7% on the schematic. The figures of the extracted core are in the datasheet.
+   The supply step record first read the core current 6.1% high at the end of a 100 mV ramp in 1 µs at tt, settling to +0.48% (extracted, ``make supply-step`` on 74aa733). A scratch copy that printed the reference's nodes showed FORCE 30 mV under VREF at the end of the ramp. The Miller MIM sits between a node that follows VDD and one that stays put, so the ramp drew 0.32 µA through it, about two thirds of the first stage's tail at the time. With the start-up fix above the lag fell to 9 mV and the peak to +1.7% on the schematic. On the extracted core with the 28 µm MIM, ``make supply-step`` now reads a peak of +2.34% at the end of the ramp, +0.46% after it and 0.06 dB more gain at 1.9 V.
 
 Trim spread against 5%
    The mean ± 3 sigma of the trim error over the mismatch run reached +5.25% at ss, 85 C in the first CI run with the reference and +5.14% at ss, −20 C with the faster reference and 53 base units (``signoff sim signoff/knivel.toml trim`` at ss, −20 C, ss, 85 C and ff, −20 C, extracted). The core to replica ratio carries a sigma of 1.1 to 1.4% from the mismatch of M1r and M1, and its mean moves from about −0.6% at ff, −20 C to +0.8% at ss, so 3 sigma with the slow corners' mean leaves no room. We made three attempts:
@@ -160,7 +160,10 @@ Trim spread against 5%
    The design keeps nine segments at L = 0.51 µm. The row stays in ``signoff/pending`` with its figure from the sign-off run. A larger replica would lower the ratio's sigma, at the cost of the replica current that the 1:8 ratio fixes.
 
 Noise figure with the reference
-   Against the sign-off run of the gain step (12b2117), the CI run on 431c8be reads the mode-00 gain 0.04 to 0.48 dB lower and the noise figure 0.01 to 0.17 dB higher, most at ff, 85 C (15.75 dB and 2.75 dB), all rows still met. The low-gain rows, already open, moved by up to 0.42 dB (mode 10 at ff, 85 C, 10.33 dB). The largest change in the core's operating point is the cascode bias, 1.33 to 1.49 V in place of about 1.55 V and more, which lowers M1's drain voltage. We have not split the change by cause.
+   Against the sign-off run of the gain step (12b2117), the CI run on 431c8be reads the mode-00 gain 0.04 to 0.48 dB lower and the noise figure 0.01 to 0.17 dB higher, most at ff, 85 C (15.75 dB and 2.75 dB), all rows still met. The low-gain rows, already open, moved by up to 0.43 dB (mode 10 at ff, 85 C, 10.33 dB). The largest change in the core's operating point is the cascode bias, 1.33 to 1.49 V in place of about 1.55 V and more, which lowers M1's drain voltage. We have not split the change by cause.
+
+Untrimmed bench held another code than it printed
+   The untrimmed bench printed the held code from a variable but set the bit sources by hand, so after the code moved it printed 22 and then 15 while it still held code 20, and the CI runs on 431c8be and 11c1ed6 read the untrimmed spread at code 20. The bench now sets each bit from the held code. At tt, 1.62 V without mismatch it then reads −0.170%, the same as the trim bench at code 15 (``signoff sim signoff/knivel.toml untrimmed --samples 0 --at vdd=1.62``).
 
 Loop gain by voltage injection alone
    The first loop deck injected a voltage at the 0 V source between FORCE and the OTA's sense input and read −v(FORCE)/v(SENSE). Above about 30 MHz the sense input no longer loads FORCE lightly, and the gain read that way rose back through 0 dB near 350 MHz, so no margin could be read. The loop bench now also injects a current at SENSE and combines the two runs by Middlebrook's method, which crosses 0 dB once at every corner and supply. A loop gain that crosses more than once prints no figure, and the row fails.

@@ -46,8 +46,12 @@ set key top right
 set style fill transparent solid 0.5 noborder
 set arrow 1 from -8, graph 0 to -8, graph 1 nohead dashtype 2
 set arrow 2 from 8, graph 0 to 8, graph 1 nohead dashtype 2
+set arrow 3 from -5, graph 0 to -5, graph 1 nohead dashtype 3
+set arrow 4 from 5, graph 0 to 5, graph 1 nohead dashtype 3
 width = 1.0
 bin(x) = width*floor(x/width) + width/2
 pick(name) = strcol(1) eq name ? 1 : NaN
 plot values using (bin($3)):(pick("trim_error")) smooth frequency with boxes linecolor "blue" title "trimmed", \
-     values using (bin($3)):(pick("untrimmed_error")) smooth frequency with boxes linecolor "red" title "untrimmed, code held"
+     values using (bin($3)):(pick("untrimmed_error")) smooth frequency with boxes linecolor "red" title "untrimmed, code held", \
+     NaN with lines dashtype 2 linecolor "black" title "±8%, trim error and untrimmed rows", \
+     NaN with lines dashtype 3 linecolor "black" title "±5%, mean ± 3 sigma row"
