@@ -279,7 +279,7 @@ The signed-off design in the package fixture was run on cases that its sign-off 
    * - E1
      - A one-stage OTA cannot pull its output below the pair's common source, about 0.76 V at tt, 1.98 V and 0.85 V at ff, 85 C, 1.98 V, while MREG needs 0.52 to 0.62 V at its gate. X collapses and MCOPY sinks several times its current.
      - high
-     - Two stages. An nfet pair at L = 2 µm with a pfet_01v8_lvt mirror, then a common-source pfet_01v8_lvt with an nfet sink of 16 tail units, a 3.2 pF Miller MIM behind 15 kΩ outside the drawn core, and the tail and sink biased from a long pfet with its gate at VSS, apart from the loop.
+     - Two stages. An nfet pair of 1/4 µm in strong inversion with a pfet_01v8_lvt mirror, then a common-source pfet_01v8_lvt of 32 fingers with an nfet sink of 32 bias units, a 1.57 pF Miller MIM behind 9 kΩ outside the drawn core, and the tail and sink biased from a long pfet with its gate at VSS, apart from the loop.
      - ``make reference-op``, an operating point of the reference on the schematic at the five corners and at 1.62 and 1.98 V, printing FORCE − VREF, the currents of MREG and MCOPY and every device's Vds − Vdsat. Row reference_phase_margin, loop bench at every corner, sign-off run. Fault miller_capacitor_left_out fails that row.
      - Met. ``make reference-op`` reads FORCE − VREF and the least Vds − Vdsat at every corner and supply end as the datasheet gives them (Bias reference), with every device saturated. Phase margin 69.0° to 75.6° at the five corners, the smaller of the corner's supply and the other end (sign-off run). The fault is caught. The first CI run with the two-stage OTA showed it too slow at power-up, which the whole bench caught (design notes, Reference too slow at power-up).
    * - E2
