@@ -1,3 +1,19 @@
+# Gives each net's span in a routing channel the lowest track free at its start, left edge first,
+# and returns the spans with their track y.
+proc channel_tracks {spans tracks owner where} {
+    set ends {}
+    set placed {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net start end
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $start - 0.3} {incr slot}
+        if {$slot >= [llength $tracks]} {error "$owner: no track left for $net in $where"}
+        if {$slot == [llength $ends]} {lappend ends $end} else {lset ends $slot $end}
+        lappend placed [list $net $start $end [lindex $tracks $slot]]
+    }
+    return $placed
+}
+
 proc bias_array {} {
     set cell knivel_core_bias
     set savesnap [snap]
@@ -196,14 +212,8 @@ proc bias_array {} {
             if {[dict exists $bus $net]} {lappend xs [dict get $bus $net]}
             lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
         }
-        set ends {}
-        foreach span [lsort -real -index 1 $spans] {
-            lassign $span net start end
-            set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] > $start - 0.3} {incr slot}
-            if {$slot >= [llength $tracks]} {error "bias_array: no track left for $net in $channel"}
-            if {$slot == [llength $ends]} {lappend ends $end} else {lset ends $slot $end}
-            set ty [lindex $tracks $slot]
+        foreach placed [channel_tracks $spans $tracks bias_array $channel] {
+            lassign $placed net start end ty
             apply $paint m2 $start [expr {$ty - 0.14}] $end [expr {$ty + 0.14}]
             foreach pin [dict get $nets $net] {
                 lassign $pin sx half low high

@@ -724,14 +724,8 @@ dict for {channel tracks} $ota_channels {
         if {$net eq "DRIVE"} {lappend xs [expr {$drive_lane + 0.2}]}
         lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net start end
-        set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $start - 0.3} {incr slot}
-        if {$slot >= [llength $tracks]} {error "knivel_core: no track left for $net in the OTA's $channel channel"}
-        if {$slot == [llength $ends]} {lappend ends $end} else {lset ends $slot $end}
-        set ty [lindex $tracks $slot]
+    foreach placed [channel_tracks $spans $tracks knivel_core "the OTA's $channel channel"] {
+        lassign $placed net start end ty
         draw_rect m2 $start [expr {$ty - 0.14}] $end [expr {$ty + 0.14}]
         foreach pin [dict get $nets $net] {
             lassign $pin sx half low high
