@@ -76,7 +76,7 @@ Pins
      - gain step, 00 for full gain to 11 for −18 dB, decoded without a register and held at 00 until DONE
    * - RST_N
      - input
-     - active low, asynchronous assertion, synchronised release; calibration starts at release
+     - active low, asynchronous assertion, synchronised release, and calibration starts at the release. Release RST_N only once VDD lies within 1.62 to 1.98 V and VREF is present.
    * - DONE
      - output
      - high once the trim code is final
@@ -87,10 +87,14 @@ Pins
 Start-up
 --------
 
+Release RST_N only once VDD lies within 1.62 to 1.98 V and VREF is present.
+
 Calibration takes 32 clocks from the release of RST_N: 2 for the reset synchroniser, 25 for the gate bias to settle through Rbias and the board DC block, and one decision for each of the 5 bits. DONE and the half-unit leg of the DAC rise together, and the comparator clock stops. The gate of M1 then settles to its bias with a time constant of 0.55 µs, so the RF path reaches its settled current about 2 µs after DONE.
 
 Electrical characteristics
 --------------------------
+
+Gain is the voltage at the mixer input over the available voltage of the 50 Ω source, half its EMF.
 
 The mismatch rows use 30 fixed-seed samples at each corner with the supply at 1.62 V.
 
@@ -704,7 +708,7 @@ We compare mode 00 of this run with the sign-off run of commit 12b2117, the run 
 Start-up
 ~~~~~~~~
 
-At power-up the OTA's output sits high, and MREG and MCOPY carry several times their current until the first stage has slewed the Miller MIM down. The reference settles within 1 µs, well before the first decision about 3 µs after the supply ramp. That figure comes from scratch runs of the reference alone on the schematic with the supply ramped in 0.2 µs, which settle within 0.4% in 1 µs at ss, 85 C and faster at the other corners (design notes, Reference that holds after the trim, Reference too slow at power-up).
+At power-up the OTA's output sits high, and MREG and MCOPY carry several times their current until the first stage has slewed the Miller MIM down. The reference settles before the search's first decision, 27 clocks after the release of RST_N.
 
 The whole bench checks the start-up at every corner in the sign-off run, on the extracted core. It ramps the supply, releases RST_N and calibrates in 32 clocks, with DONE at 3.45 µs. It chooses the search decks' code at all five corners, and its settled core current lies within −1.30% and +0.57% of 8·Vref/Rrep (Electrical characteristics).
 
@@ -1163,7 +1167,7 @@ Limits of these figures
 - The gain step's records (compression point, IIP3 and the tone's envelope) exist at tt alone.
 - The records of IIP3, the compression point, the tone's envelope and the crossings (``make crossings``) were made on the design before the bias reference and have not been rerun.
 - The reference's Miller MIM and zero resistor are simulated without layout parasitics, and its operating point record (``make reference-op``) comes from the schematic alone.
-- The reference's settling within 1 µs at power-up comes from scratch runs of the reference alone on the schematic. The sign-off run checks the start-up only through the whole bench's code and current.
+- No settling time of the reference at power-up is given. The sign-off run checks the reference's start-up only through the whole bench's code and current.
 - The noise figure rows of modes 01, 10 and 11 are missed at ss, 85 C and ff, 85 C, and stand open in ``signoff/pending``.
 - Row trim_error_3sigma is missed at ss, −20 C (+5.14% against ±5%) and stands open in ``signoff/pending``.
 - The strap widths of the drawn core were not checked against an electromigration limit.

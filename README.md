@@ -4,7 +4,7 @@ Knivel is a 2.4 GHz low-noise amplifier for the receiver of a wearable health-pa
 
 The input match depends on the core current, because the real part of Zin is gm·Ls/Cgs. Knivel therefore trims its bias once at start-up. A 1:8 replica of the cascode, biased from the same node as the core, carries its current through a 1 kΩ res_high_po resistor Rrep. A StrongARM comparator compares the drop across Rrep with the 0.5 V reference from the board, and a successive-approximation search sets the 5-bit current DAC that feeds the core mirror. The core then runs at 8·Vref/Rrep at every corner.
 
-The DAC's unit current comes from a bias reference in the drawn core. A two-stage OTA holds the bottom of Rref, 24 kΩ of res_high_po from VDD, at VREF through the nfet MREG, and MCOPY on the same gate feeds the DAC's pfet diode. The OTA's input pair runs in strong inversion, so that the reference settles within 1 µs at power-up, before the search's first decision. The unit current is therefore 0.5 V/Rref, one code step is about 1.4% of the core current, and the trimmed current holds when the supply and the temperature move after the search. VREF must stay present for as long as the LNA runs.
+The DAC's unit current comes from a bias reference in the drawn core. A two-stage OTA holds the bottom of Rref, 24 kΩ of res_high_po from VDD, at VREF through the nfet MREG, and MCOPY on the same gate feeds the DAC's pfet diode. The OTA's input pair runs in strong inversion, so that at power-up the reference settles before the search's first decision, 27 clocks after the release of RST_N. The unit current is therefore 0.5 V/Rref, one code step is about 1.4% of the core current, and the trimmed current holds when the supply and the temperature move after the search. VREF must stay present for as long as the LNA runs.
 
 The gain step steers the cascode's current. The cascode is a row of identical six-finger islands on M1's drain: eight (M2) drain into the output tank and seven (M3) dump into VDD. In every mode exactly eight islands conduct, 8, 4, 2 or 1 of them into the tank, so M1's current and drain voltage do not move. Each switched island's gate reaches the channel's own cascode bias VCAS1 through a 48 µm pfet and is pulled to VSS by a shunt nfet when off. The logic decodes the pins into six group enables without a register, and holds full gain while the trim search runs.
 
@@ -45,12 +45,14 @@ SIGNOFF PASS knivel_core: 6 passed; not applicable: lef, rebuilt, goals
 | `signoff/knivel.toml` | SIGNOFF OPEN | in the package, mode 00: gain 15.75 dB, S11 −19.59 dB, NF 3.11 dB, mu 1.25 (also with the downbonds at 0.2 nH, where the largest \|S11\| is 0.99983), trim error −2.63% to +3.11% over 150 mismatch samples, 32 calibration clocks, 6.00 mA at tt, model gain error 0.129 dB. Bias reference: supply drift −2.29% to +2.57%, temperature drift −2.04% to +2.72%, phase margin 69.0° or more, codes 9 to 21 over the mismatch run at every corner with a sigma of 2.21 to 2.42 codes. Gain step: steps of 6.09 to 6.15, 11.96 to 12.24 and 17.65 to 18.37 dB, S11 −20.27 dB or better and mu 1.25 or more in every mode, core current within 0.0059% of mode 00, step time 14.85 ns or less, decode delay 1.89 ns, model gain error 0.745 dB or less. Flow: 0 route violations, setup slack 0.00 ns (the comparator clock latch borrows 1.37 ns and keeps 48.98 ns, the other paths keep 8.89 ns), hold slack 0.21 ns. Open: trim_error_3sigma at ss, −20 C (+5.14% against ±5%), and the noise figure rows of modes 01, 10 and 11, which miss at ss, 85 C (6.51, 10.62 and 15.24 dB against 6, 9 and 14 dB) and at ff, 85 C (6.16, 10.33 and 15.20 dB) |
 | `signoff/knivel_core.toml` | SIGNOFF PASS | DRC clean, LVS matched (160 devices, 28 ports), core to replica ratio 7.915 to 8.035 |
 
+Gain is the voltage at the mixer input over the available voltage of the 50 Ω source, half its EMF.
+
 No row that enters the verdict is missed outside `signoff/pending`, and the stretch rows below do not enter it. The four open rows stand in `signoff/pending` with this run's figures, each after three recorded attempts.
 
 - The noise figure rows of the low modes miss because in those modes the tank, the buffer and the through islands' own noise stay at the output while the signal falls by the step (design notes, Gain step).
 - Row trim_error_3sigma misses because the core to replica ratio's own mismatch and the slow to fast spread of its mean leave no room inside ±5% (design notes, Reference that holds after the trim, Trim spread against 5%).
 
-The bias reference settles within 1 µs at power-up in scratch runs of the reference alone on the schematic, and the whole bench, which calibrates the extracted circuit from power-up, chooses the search decks' code at every corner (datasheet, Bias reference, Start-up).
+The whole bench, which calibrates the extracted circuit from power-up, chooses the search decks' code at every corner (datasheet, Bias reference, Start-up).
 
 The stretch rows print these figures.
 
